@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# measure.test  tests of the trip and delay measurements
+# ---------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools figures.tcl]
+namespace import ::tolrail::measure::*
+
+proc case {name {until {}}} {
+    global root
+    return [read_table [file join $root tests cases $name] $until]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ---------------------------------------------------------------------------
+# Known crossings
+# ---------------------------------------------------------------------------
+
+test trip-known-fall {falling trip of a ramp with a known crossing} -body {
+    set figures [::tolrail::figures::trip [case trip_known.dat 116e-6]]
+    near [dict get $figures fall_v] 1.0800 0.0002
+} -result 1
+
+test trip-known-hysteresis {hysteresis of the same ramp} -body {
+    set figures [::tolrail::figures::trip [case trip_known.dat]]
+    near [dict get $figures hyst_mv] 32.0 0.3
+} -result 1
+
+test delay-known {detection delay with a known edge} -body {
+    set figures [::tolrail::figures::delay [case delay_known.dat 20e-6]]
+    near [dict get $figures detect_us] 1.2 0.01
+} -result 1
+
+test crossing-interpolated {a crossing between samples is interpolated} -body {
+    lindex [crossings {0 1 2 3} {0 0 2 2} 0.5 rise] 0
+} -result 1.25
+
+test crossing-moving-level {a crossing of a moving level} -body {
+    crossings {0 1 2} {1.0 1.0 0.0} {0.5 0.5 0.5} fall
+} -result 1.5
+
+test average-known {time average of a known current} -body {
+    near [window_average {0 1 2 3 4} {0 2 2 2 0} 1 3] 2.0 1e-12
+} -result 1
+
+test settle-known {settling into a 10 percent band} -body {
+    near [settle_time {0 1 2 3 4 5} {0 0.5 0.85 0.95 1.02 1.0} 1 0.1] 1.5 1e-12
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Edge polarity
+# ---------------------------------------------------------------------------
+
+test polarity-rise-only {a rising search ignores falling edges} -body {
+    crossings {0 1 2 3 4} {1 0 0 1 1} 0.5 rise
+} -result 2.5
+
+test polarity-fall-only {a falling search ignores rising edges} -body {
+    crossings {0 1 2 3 4} {1 0 0 1 1} 0.5 fall
+} -result 0.5
+
+test trip-swapped {an inverted PGOOD gives no falling trip at the falling crossing} -body {
+    ::tolrail::figures::trip [case trip_swapped.dat]
+} -returnCodes error -match glob -result {trip: PGOOD never rose again*}
+
+test delay-swapped {a PGOOD that rises after the step is an error} -body {
+    ::tolrail::figures::delay [case delay_swapped.dat]
+} -returnCodes error -match glob -result {delay: PGOOD is already low*}
+
+test direction-garbled {an unknown direction is an error} -body {
+    crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise, fall or either*}
+
+# ---------------------------------------------------------------------------
+# Worst of unequal values, both orders
+# ---------------------------------------------------------------------------
+
+test worst-max-forward {highest of three corners} -body {
+    worst {typ 1.080 slow 1.071 fast 1.092} max
+} -result {fast 1.092}
+
+test worst-max-reverse {highest of the same corners in reverse order} -body {
+    worst {fast 1.092 slow 1.071 typ 1.080} max
+} -result {fast 1.092}
+
+test worst-min-forward {lowest of three corners} -body {
+    worst {typ 1.080 slow 1.071 fast 1.092} min
+} -result {slow 1.071}
+
+test worst-min-reverse {lowest of the same corners in reverse order} -body {
+    worst {fast 1.092 slow 1.071 typ 1.080} min
+} -result {slow 1.071}
+
+test window-max-early {largest value early in the window} -body {
+    window_max {0 1 2 3} {0.9 0.1 0.2 0.3} 0 3
+} -result {0.9 0}
+
+test window-max-late {largest value late in the window} -body {
+    window_max {0 1 2 3} {0.3 0.2 0.1 0.9} 0 3
+} -result {0.9 3}
+
+test wake-glitch {a glitch before the valid edge sets early_frac} -body {
+    set figures [::tolrail::figures::wake [case wake_glitch.dat]]
+    list [near [dict get $figures early_frac] 0.30 0.001] [near [dict get $figures valid_us] 4.005 0.01]
+} -result {1 1}
+
+test chain-clean {a clean chain has no error} -body {
+    dict get [::tolrail::figures::chain [case chain_clean.dat]] errors
+} -result 0
+
+test chain-stuck {PGOOD held high through the sag counts errors} -body {
+    expr {[dict get [::tolrail::figures::chain [case chain_stuck.dat]] errors] > 0}
+} -result 1
+
+test worst-garbled {a corner with no number is an error} -body {
+    worst {typ 1.08 slow failed} min
+} -returnCodes error -match glob -result {*slow has no number*}
+
+# ---------------------------------------------------------------------------
+# Missing and cut files
+# ---------------------------------------------------------------------------
+
+test read-truncated {a file cut inside a line fails} -body {
+    case trip_truncated.dat
+} -returnCodes error -match glob -result {*fields, not 3 (cut or garbled file)}
+
+test read-short {a file cut at a line boundary fails against the run's end} -body {
+    case trip_short.dat 116e-6
+} -returnCodes error -match glob -result {*before the bench's end*}
+
+test read-missing {a missing file fails} -body {
+    case no_such_file.dat
+} -returnCodes error -match glob -result {measure: cannot read*}
+
+test read-no-header {a table without names fails} -body {
+    set path [makeFile "0 1\n1 2\n2 3\n" headless.dat]
+    read_table $path
+} -returnCodes error -match glob -result {*no header*}
+
+test read-garbled {a word in place of a number fails} -body {
+    set path [makeFile " time v(a)\n0 1\n1 abc\n2 3\n" garbled.dat]
+    read_table $path
+} -returnCodes error -match glob -result {*'abc' is not a number}
+
+test window-empty {an empty window is an error, not a zero} -body {
+    window_max {0 1 2} {1 2 3} 5 6
+} -returnCodes error -match glob -result {*no sample between*}
+
+cleanupTests
