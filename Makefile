@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# Makefile  build of the tolrail views
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Tools and kit
+# ---------------------------------------------------------------------------
+
+PDK_ROOT    ?= /opt/pdk
+NGSPICE     ?= ngspice
+VLNGGEN     ?= vlnggen
+YOSYS       ?= yosys
+TCLSH       ?= tclsh
+
+STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+# ---------------------------------------------------------------------------
+# Sources and outputs
+# ---------------------------------------------------------------------------
+
+LOGIC_RTL   := rtl/tolrail_logic.sv rtl/tolrail_clock_gate.sv
+COSIM_RTL   := rtl/tolrail_logic_cosim.sv $(LOGIC_RTL)
+
+BUILD       := build
+COSIM_DIR   := $(BUILD)/cosim
+LOGIC_DIR   := $(BUILD)/logic
+
+COSIM_LIB   := $(COSIM_DIR)/tolrail_logic_cosim.so
+LOGIC_JSON  := $(LOGIC_DIR)/tolrail_logic.json
+LOGIC_NET   := $(LOGIC_DIR)/tolrail_logic.spice
+
+# Stops the recipe when a tool is not on PATH
+require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2; exit 1; }
+
+.DELETE_ON_ERROR:
+.PHONY: all cosim logic clean
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+all: cosim logic
+
+cosim: $(COSIM_LIB)
+
+logic: $(LOGIC_NET)
+
+# vlnggen calls verilator from PATH and always exits with status 0, so the
+# library itself is the only sign of success. It names its output after the
+# first *.v argument, which gives .so for *.sv sources.
+$(COSIM_LIB): $(COSIM_RTL)
+	$(call require,$(NGSPICE))
+	$(call require,verilator)
+	mkdir -p $(COSIM_DIR)
+	rm -f $(COSIM_DIR)/.so $@
+	cd $(COSIM_DIR) && $(NGSPICE) $(VLNGGEN) -- -Wall --top-module tolrail_logic_cosim \
+		$(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
+	@test -f $(COSIM_DIR)/.so || { tail -n 20 $(COSIM_DIR)/vlnggen.log >&2; \
+		echo "error: vlnggen built no library, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+# abc makes its scratch folder under TMPDIR, which must exist
+$(LOGIC_JSON): $(LOGIC_RTL) flow/synth.tcl $(LIBERTY)
+	$(call require,$(YOSYS))
+	mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) LOGIC_DIR=$(LOGIC_DIR) \
+		$(YOSYS) -q -l $(LOGIC_DIR)/synth.log -c flow/synth.tcl
+
+$(LOGIC_NET): $(LOGIC_JSON) flow/spice_netlist.tcl $(CELLS_SPICE)
+	$(call require,$(TCLSH))
+	$(TCLSH) flow/spice_netlist.tcl tolrail_logic $(LOGIC_JSON) $(CELLS_SPICE) $@
+
+# signoff keeps its runs under build/signoff, so clean leaves them alone
+clean:
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
