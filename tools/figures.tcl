@@ -9,6 +9,8 @@ package provide tolrail::figures 1.0
 namespace eval ::tolrail::figures {
     namespace import ::tolrail::measure::*
 
+    variable cell_folder [file join [file dirname [file dirname [file normalize [info script]]]] cells]
+
     # specification levels
     variable trip_low      1.055
     variable good_level    1.15
@@ -179,6 +181,84 @@ proc ::tolrail::figures::supply {table} {
 proc ::tolrail::figures::headroom {table} {
     lassign [signals $table v(xpair.tail)] times tail
     return [dict create tail_vds_mv [expr {1000.0 * [lindex $tail end]}]]
+}
+
+# ---------------------------------------------------------------------------
+# startup: pd_us, ramp_us
+# ---------------------------------------------------------------------------
+
+# The reference current is settled when it stays within 10 percent of its
+# value at the end of the run. pd_us counts from PD falling through half of
+# its supply, ramp_us from the ramped supply passing 1.0 V.
+proc ::tolrail::figures::startup {table} {
+    lassign [signals $table v(vdd_pd) v(pd_pd) iref_pd v(vdd_ramp) iref_ramp] \
+        times vdd_pd pd iref_pd vdd_ramp iref_ramp
+    set release [first_crossing $times $pd [half $vdd_pd] fall]
+    if {$release eq {}} {
+        error "startup: PD never falls"
+    }
+    set one_volt [first_crossing $times $vdd_ramp 1.0 rise]
+    if {$one_volt eq {}} {
+        error "startup: the ramped supply never reaches 1.0 V"
+    }
+    return [dict create \
+        pd_us [expr {1e6 * [settle_time $times $iref_pd $release 0.1]}] \
+        ramp_us [expr {1e6 * [settle_time $times $iref_ramp $one_volt 0.1]}]]
+}
+
+# ---------------------------------------------------------------------------
+# schmitt: vh_v, vl_v and the hand thresholds
+# ---------------------------------------------------------------------------
+
+# W/L of each device of a subcircuit file, by instance name.
+proc ::tolrail::figures::aspect_ratios {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set scale {n 1e-9 u 1e-6 m 1e-3 {} 1}
+    set ratios {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(X\S+)\s.*\sw=([0-9.]+)([num]?)\s+l=([0-9.]+)([num]?)} $line \
+                -> name width width_unit length length_unit]} {
+            dict set ratios [string toupper $name] [expr {
+                ($width * [dict get $scale $width_unit]) / ($length * [dict get $scale $length_unit])}]
+        }
+    }
+    return $ratios
+}
+
+# VH and VL are IN where OUT crosses half of VDD, falling on the rising
+# input and rising on the falling one. The hand thresholds come from the
+# threshold conditions of the Schmitt-trigger section of "Chapter 5,
+# Comparator" (equations 5-25 and 5-26), with k1/k3 and k4/k6 from the
+# cell's W/L and VTN and |VTP| from the bench's constant-current probes.
+proc ::tolrail::figures::schmitt {table} {
+    variable cell_folder
+    lassign [signals $table v(vdd) v(in) v(out) vtn vtp ileak] times vdd input output vtn vtp leak
+    set supply [lindex $vdd end]
+    set middle [half $vdd]
+    set falls [crossings $times $output $middle fall]
+    set rises [crossings $times $output $middle rise]
+    if {[llength $falls] != 1 || [llength $rises] != 1} {
+        error "schmitt: OUT crossed [llength $falls] times down and [llength $rises] times up, not once each"
+    }
+    set ratios [aspect_ratios [file join $cell_folder tolrail_schmitt.spice]]
+    foreach device {XM1 XM3 XM4 XM6} {
+        if {![dict exists $ratios $device]} {
+            error "schmitt: no $device in the cell"
+        }
+    }
+    set r [expr {sqrt([dict get $ratios XM1] / [dict get $ratios XM3])}]
+    set s [expr {sqrt([dict get $ratios XM4] / [dict get $ratios XM6])}]
+    set threshold_n [lindex $vtn end]
+    set threshold_p [lindex $vtp end]
+    return [dict create \
+        vh_v [value_at $times $input [lindex $falls 0]] \
+        vl_v [value_at $times $input [lindex $rises 0]] \
+        vhi_hand_v [expr {($supply + $r * $threshold_n) / (1.0 + $r)}] \
+        vli_hand_v [expr {$s * ($supply - $threshold_p) / (1.0 + $s)}] \
+        vtn_v $threshold_n vtp_v $threshold_p \
+        pd_leak_na [expr {1e9 * abs([window_average $times $leak 1e-6 5e-6])}]]
 }
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,39 @@
+tolrail delay bench
+* ---------------------------------------------------------------------------
+* delay.sp  PGOOD response to a VDD step from 1.15 to 1.00 V
+* ---------------------------------------------------------------------------
+
+.include ../cells/tolrail_core.spice
+.include logic_cosim.inc
+
+* ---------------------------------------------------------------------------
+* Supply and sources
+* ---------------------------------------------------------------------------
+
+* PGOOD is high well before the step at 20 us.
+VDD   vdd 0 pwl(0 0 5u 1.15 20u 1.15 20.05u 1.00 25u 1.00)
+VREFS vref_source 0 {vref}
+RREF  vref_source vref 10k
+
+VPDIN pd_in 0 1.2
+XPD   pd pd_in vdd 0 sg13g2_inv_1
+VCKIN clk_in 0 pulse(0 1.2 0 1n 1n 249n 500n)
+XCLK  clk clk_in vdd 0 sg13g2_inv_1
+
+* ---------------------------------------------------------------------------
+* Core, logic and load
+* ---------------------------------------------------------------------------
+
+XCORE  vdd 0 vref pd done comp vddl pgood tolrail_core
+XLOGIC clk pd comp done tolrail_logic_cosim
+XLOAD  pgood_load pgood vdd 0 sg13g2_inv_1
+
+.control
+save v(vdd) v(pgood)
+tran 10n 25u
+set wr_singlescale
+set wr_vecnames
+wrdata delay.dat v(vdd) v(pgood)
+.endc
+
+.end

@@ -1,0 +1,101 @@
+=====================================
+tolrail design review
+=====================================
+
+1. Findings
+===========
+
+The plan was read against the specification by reviewers who had no part in
+it. Each finding below carries a failing case worked by hand, the fix that
+the design now carries, and the row, bench or run that covers it. The
+severity is that of the unfixed case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A slow noisy crossing with the tap held. With an undegenerated two-stage
+       gain of 10^4 or more, the Schmitt window of about 0.3 V at OUT2 shrinks
+       to tens of microvolts at the tap, below the pair and divider noise, so
+       COMP toggles many times. At ff 105 C the thresholds close the window
+       further.
+     - The gain from the tap to OUT2 is held between 500 and 1000 at every
+       corner. The window referred to the tap must exceed six times the tap
+       noise from .noise, and the Schmitt window is checked at slow and fast.
+     - no_chatter row (chatter bench, noise from .noise of the same chain);
+       schmitt bench prints the thresholds beside the hand values.
+   * - R2
+     - high
+     - PD low and VDD between 0.55 and 0.75 V, on a ramp or on a collapse that
+       stops there, at ff 105 C and ss -40 C. The bias runs, but the stage-2
+       PMOS cannot beat the sink with OUT1 at the tail node, so COMP reads good
+       and PGOOD rises after eight clocks at 0.7 V.
+     - The sink is biased from a replica branch (stage-2 PMOS diode over a
+       VREF-gated copy of the INN device over a tail copy), so it conducts only
+       once the stage-2 PMOS can win by a factor of 2.
+     - low_voltage_yield (ramp bench, 50 samples, slow); chain bench sag held
+       at 0.65 V (function rows).
+   * - R3
+     - high
+     - VDD ramp at ss -40 C, and PD release at 1.2 V. Tail and sink start
+       together from VBN. The sink pulls OUT2 below VL with far less charge than
+       OUT1 needs to turn stage 2 on, so COMP pulses good for 0.1 to 0.5 us.
+     - The sink gate follows its bias through an RC of about 1 us. The wake
+       budget carries the extra microsecond.
+     - low_voltage_yield; wake_low; chain bench with PD toggled during the
+       ramp.
+   * - R4
+     - medium
+     - falling_trip_mismatch at fast. The pair at 8 um2 a device, the missing
+       divider sheet mismatch and a header that grows from 0.2 to 0.45 percent
+       of the string at bcs 105 C put the upper edge at 1.103 V of 1.105 V.
+     - Pair of at least 16 um2 a device, divider units of w = 2 um, header at
+       most 0.1 percent of the string at fast 105 C, random terms added as RSS
+       in the budget.
+     - falling_trip and falling_trip_mismatch at every corner.
+   * - R5
+     - medium
+     - tail_saturation at VDD 1.0 V, slow -40 C. PGOOD is low, so the tap sits
+       at 0.540 V, OUT1 bottoms and each side carries half the tail. The tail
+       source sits at VTAP less VGS at half the tail, 41 mV below the first
+       estimate.
+     - VGS at full tail current at most 0.48 V at slow -40 C with body effect.
+       The headroom bench holds the tap at tap_lo with VREF through 10 kOhm.
+     - tail_saturation row.
+   * - R6
+     - medium
+     - CI on 8 cores. A trip run with the logic in d_cosim, CLK edges and a
+       ramp slow enough for 1 mV of lag takes 25 to 50 s, so 300 mismatch runs
+       take 16 to 31 minutes alone.
+     - The trip bench runs the core alone with DONE held high, so PGOOD
+       follows COMP and no clock runs. It ramps fast to the window and slowly
+       across it.
+     - Trip bench run time and the CI wall time in the README.
+   * - R7
+     - medium
+     - Chain bench with the logic in d_cosim. Verilator flops start at a set
+       value and keep their state, and the bridges drive fixed levels, so a
+       PGOOD glitch from the power-gated logic waking at random cannot show.
+     - Chain, wake and supply benches run the synthesised kit-cell netlist on
+       VDDL behind its header and decap. d_cosim stays in the delay and ramp
+       benches. The chain bench toggles PD during the ramp.
+     - function_typical and function rows.
+   * - C1
+     - high
+     - Slow corner, -40 C, PGOOD high. VDD falls to 0.3 V in 50 ns and stays
+       there for 10 us. Bias, tail and stage 2 barely conduct at 0.3 V and the
+       pull-up on OUT2 has too little gate drive, so OUT2 stays low, COMP and
+       DONE keep their good state and PGOOD sits at VDD. Nothing forces the
+       blanking when VDD returns.
+     - A collapse detector in the always-on block. A reservoir capacitor
+       follows VDD through a weak switch. When VDD falls fast below it, a
+       sense device raises a node from the reservoir that pulls PGOOD low and
+       holds COMP low, which clears the logic.
+     - Chain bench, fast fall to 0.3 V held for 10 us (function rows).
