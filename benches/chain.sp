@@ -43,7 +43,10 @@ XCLK  clk clk_in vdd 0 sg13g2_inv_1
 * ---------------------------------------------------------------------------
 
 XDUT  vdd 0 vref pd clk pgood tolrail
-XLOAD pgood_load pgood vdd 0 sg13g2_inv_1
+* The receiver of PGOOD sits on the chip side, on a supply at the corner
+* level, while the watched rail follows the specification's levels.
+VCTL  vctl 0 {vdd}
+XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(pd) v(pgood)

@@ -9,10 +9,11 @@ tolrail trip bench
 * Supplies and sources
 * ---------------------------------------------------------------------------
 
-* VDD settles at 1.2 V, steps to 1.095 V, falls at 1 mV/us across the
-* falling window, steps to 1.100 V and rises at 1 mV/us across the rising
-* window.
-VDD   vdd 0 pwl(0 0  5u 1.2  15u 1.2  16u 1.095  46u 1.065  47u 1.100  77u 1.130)
+* VDD is swept quasi-statically, down from 1.13 V and then up from 1.05 V.
+* Each sweep starts where one state alone exists, and each point starts
+* from the last, so the sweeps follow the hysteresis. A ramp at 1 mV/us
+* read 1.3 mV low at typical from the first-stage lag.
+VDD   vdd 0 dc 1.13
 VREFS vref_source 0 {vref}
 RREF  vref_source vref 10k
 
@@ -26,14 +27,19 @@ XDONE done vdd 0 sg13g2_tiehi
 * ---------------------------------------------------------------------------
 
 XCORE vdd 0 vref pd done comp vddl pgood tolrail_core
-XLOAD pgood_load pgood vdd 0 sg13g2_inv_1
+* The receiver of PGOOD sits on the chip side, on a supply at the corner
+* level, while the watched rail follows the specification's levels.
+VCTL  vctl 0 {vdd}
+XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(pgood)
-tran 20n 77u
 set wr_singlescale
 set wr_vecnames
-wrdata trip.dat v(vdd) v(pgood)
+dc VDD 1.13 1.05 -0.5m
+wrdata trip_fall.dat v(vdd) v(pgood)
+dc VDD 1.05 1.14 0.5m
+wrdata trip_rise.dat v(vdd) v(pgood)
 .endc
 
 .end

@@ -48,13 +48,25 @@ XM8   D2   PD   VSS  VSS  sg13_lv_nmos  w=0.15u l=0.13u
 * Start-up
 * ---------------------------------------------------------------------------
 
-* Weak pull-up, 40 nA at typical. The gates stay at VSS, so the long
-* channels are already formed when PD falls; switching these gates
-* instead delays the start-up by microseconds. Gate leakage of the stack
-* in power-down is about 7 nA at fast.
-XM9A  SA   VSS  VDD  VDD  sg13_lv_pmos  w=0.15u l=48u
-XM9B  SB   VSS  SA   VDD  sg13_lv_pmos  w=0.15u l=48u
-XM9C  SD   VSS  SB   VDD  sg13_lv_pmos  w=0.15u l=48u
+* Weak pull-up, about 40 nA at typical: 140 um of channel as 14 devices,
+* because the kit's PSP card is valid to L = 10 um only. The gates stay at
+* VSS, so the channels are already formed when PD falls; switching these
+* gates instead delays the start-up by microseconds. Gate leakage of the
+* stack in power-down is about 7 nA at fast.
+XM9A  SU1  VSS  VDD  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9B  SU2  VSS  SU1  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9C  SU3  VSS  SU2  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9D  SU4  VSS  SU3  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9E  SU5  VSS  SU4  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9F  SU6  VSS  SU5  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9G  SU7  VSS  SU6  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9H  SU8  VSS  SU7  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9I  SU9  VSS  SU8  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9J  SU10 VSS  SU9  VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9K  SU11 VSS  SU10 VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9L  SU12 VSS  SU11 VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9M  SU13 VSS  SU12 VDD  sg13_lv_pmos  w=0.15u l=10u
+XM9N  SD   VSS  SU13 VDD  sg13_lv_pmos  w=0.15u l=10u
 XM10  SS   PD   SD   VDD  sg13_lv_pmos  w=0.15u l=0.5u
 
 * VBN sense, sinks up to one reference current

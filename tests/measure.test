@@ -15,6 +15,11 @@ proc case {name {until {}}} {
     return [read_table [file join $root tests cases $name] $until]
 }
 
+# A bench's tables, as the post script hands them to the figures.
+proc tables {bench name {until {}}} {
+    return [dict create $bench [case $name $until]]
+}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -23,18 +28,22 @@ proc near {value expected tolerance} {
 # Known crossings
 # ---------------------------------------------------------------------------
 
-test trip-known-fall {falling trip of a ramp with a known crossing} -body {
-    set figures [::tolrail::figures::trip [case trip_known.dat 116e-6]]
-    near [dict get $figures fall_v] 1.0800 0.0002
+proc trip_tables {fall rise} {
+    return [dict create trip_fall [case $fall 1.05] trip_rise [case $rise 1.14]]
+}
+
+test trip-known-fall {falling trip of a sweep with a known crossing} -body {
+    set figures [::tolrail::figures::trip [trip_tables trip_fall.dat trip_rise.dat]]
+    near [dict get $figures fall_v] 1.0800 0.00005
 } -result 1
 
-test trip-known-hysteresis {hysteresis of the same ramp} -body {
-    set figures [::tolrail::figures::trip [case trip_known.dat]]
-    near [dict get $figures hyst_mv] 32.0 0.3
+test trip-known-hysteresis {hysteresis of the same sweeps} -body {
+    set figures [::tolrail::figures::trip [trip_tables trip_fall.dat trip_rise.dat]]
+    near [dict get $figures hyst_mv] 32.0 0.1
 } -result 1
 
 test delay-known {detection delay with a known edge} -body {
-    set figures [::tolrail::figures::delay [case delay_known.dat 20e-6]]
+    set figures [::tolrail::figures::delay [tables delay delay_known.dat 20e-6]]
     near [dict get $figures detect_us] 1.2 0.01
 } -result 1
 
@@ -66,12 +75,12 @@ test polarity-fall-only {a falling search ignores rising edges} -body {
     crossings {0 1 2 3 4} {1 0 0 1 1} 0.5 fall
 } -result 0.5
 
-test trip-swapped {an inverted PGOOD gives no falling trip at the falling crossing} -body {
-    ::tolrail::figures::trip [case trip_swapped.dat]
-} -returnCodes error -match glob -result {trip: PGOOD never rose again*}
+test trip-swapped {an inverted PGOOD gives no falling trip} -body {
+    ::tolrail::figures::trip [trip_tables trip_swapped.dat trip_rise.dat]
+} -returnCodes error -match glob -result {trip: PGOOD never went fall*}
 
 test delay-swapped {a PGOOD that rises after the step is an error} -body {
-    ::tolrail::figures::delay [case delay_swapped.dat]
+    ::tolrail::figures::delay [tables delay delay_swapped.dat]
 } -returnCodes error -match glob -result {delay: PGOOD is already low*}
 
 test direction-garbled {an unknown direction is an error} -body {
@@ -107,16 +116,16 @@ test window-max-late {largest value late in the window} -body {
 } -result {0.9 3}
 
 test wake-glitch {a glitch before the valid edge sets early_frac} -body {
-    set figures [::tolrail::figures::wake [case wake_glitch.dat]]
+    set figures [::tolrail::figures::wake [tables wake wake_glitch.dat]]
     list [near [dict get $figures early_frac] 0.30 0.001] [near [dict get $figures valid_us] 4.005 0.01]
 } -result {1 1}
 
 test chain-clean {a clean chain has no error} -body {
-    dict get [::tolrail::figures::chain [case chain_clean.dat]] errors
+    dict get [::tolrail::figures::chain [tables chain chain_clean.dat]] errors
 } -result 0
 
 test chain-stuck {PGOOD held high through the sag counts errors} -body {
-    expr {[dict get [::tolrail::figures::chain [case chain_stuck.dat]] errors] > 0}
+    expr {[dict get [::tolrail::figures::chain [tables chain chain_stuck.dat]] errors] > 0}
 } -result 1
 
 test worst-garbled {a corner with no number is an error} -body {
@@ -132,8 +141,8 @@ test read-truncated {a file cut inside a line fails} -body {
 } -returnCodes error -match glob -result {*fields, not 3 (cut or garbled file)}
 
 test read-short {a file cut at a line boundary fails against the run's end} -body {
-    case trip_short.dat 116e-6
-} -returnCodes error -match glob -result {*before the bench's end*}
+    case trip_short.dat 1.05
+} -returnCodes error -match glob -result {*short of the analysis' end*}
 
 test read-missing {a missing file fails} -body {
     case no_such_file.dat

@@ -25,6 +25,13 @@ namespace eval ::tolrail::figures {
     variable return_time   10e-6
 }
 
+proc ::tolrail::figures::table_of {tables name} {
+    if {![dict exists $tables $name]} {
+        error "the bench wrote no table $name.dat (it wrote: [dict keys $tables])"
+    }
+    return [dict get $tables $name]
+}
+
 # Columns that every bench names the same way.
 proc ::tolrail::figures::signals {table args} {
     set result [list [column $table time]]
@@ -42,45 +49,46 @@ proc ::tolrail::figures::half {values} {
 # trip: fall_v, hyst_mv
 # ---------------------------------------------------------------------------
 
-# VDD falls slowly across the falling window and then rises slowly across
-# the rising one. The falling trip is VDD where PGOOD first crosses half of
-# VDD downwards after it has been high, the rising trip where it next
-# crosses upwards.
-proc ::tolrail::figures::trip {table} {
-    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
-    set middle [half $vdd]
-
-    set good_time [first_crossing $times $pgood $middle rise]
-    if {$good_time eq {}} {
-        error "trip: PGOOD never rose, so there is no falling trip"
+# Two DC sweeps of VDD, down across the falling trip and then up across the
+# rising one, each starting where only one state exists. The trips are VDD
+# where PGOOD crosses half of VDD, falling in the first sweep and rising in
+# the second.
+proc ::tolrail::figures::trip {tables} {
+    foreach {name direction} {trip_fall fall trip_rise rise} {
+        set table [table_of $tables $name]
+        set vdd [column $table v(vdd)]
+        set pgood [column $table v(pgood)]
+        set found [crossings $vdd $pgood [half $vdd] $direction]
+        if {[llength $found] == 0} {
+            error "trip: PGOOD never went $direction in the sweep of $name"
+        }
+        set trip($direction) [lindex $found 0]
     }
-    set fall_time [first_crossing $times $pgood $middle fall $good_time]
-    if {$fall_time eq {}} {
-        error "trip: PGOOD never fell"
-    }
-    set rise_time [first_crossing $times $pgood $middle rise $fall_time]
-    if {$rise_time eq {}} {
-        error "trip: PGOOD never rose again after it fell"
-    }
-    set fall [value_at $times $vdd $fall_time]
-    set rise [value_at $times $vdd $rise_time]
-    return [dict create fall_v $fall rise_v $rise hyst_mv [expr {1000.0 * ($rise - $fall)}]]
+    return [dict create fall_v $trip(fall) rise_v $trip(rise) \
+        hyst_mv [expr {1000.0 * ($trip(rise) - $trip(fall))}]]
 }
 
 # ---------------------------------------------------------------------------
 # chatter: edges
 # ---------------------------------------------------------------------------
 
-proc ::tolrail::figures::chatter {table} {
-    lassign [signals $table v(vdd) v(comp)] times vdd comp
-    return [dict create edges [count_crossings $times $comp [half $vdd]]]
+# Edges of COMP through half of VDD once the tap has started to fall.
+proc ::tolrail::figures::chatter {tables} {
+    set table [table_of $tables chatter]
+    lassign [signals $table v(vdd) v(comp) v(tap_ramp)] times vdd comp tap
+    set start [first_crossing $times $tap [expr {[lindex $tap 0] - 1e-4}] fall]
+    if {$start eq {}} {
+        error "chatter: the tap never starts to fall"
+    }
+    return [dict create edges [count_crossings $times $comp [half $vdd] $start]]
 }
 
 # ---------------------------------------------------------------------------
 # ramp: schmitt_frac
 # ---------------------------------------------------------------------------
 
-proc ::tolrail::figures::ramp {table {low 0.7} {high 1.05}} {
+proc ::tolrail::figures::ramp {tables {low 0.7} {high 1.05}} {
+    set table [table_of $tables ramp]
     lassign [signals $table v(vdd) v(comp)] times vdd comp
     set from [first_crossing $times $vdd $low rise]
     set to [first_crossing $times $vdd $high rise]
@@ -97,7 +105,8 @@ proc ::tolrail::figures::ramp {table {low 0.7} {high 1.05}} {
 # ---------------------------------------------------------------------------
 
 # From VDD passing the middle of its step to PGOOD crossing half of VDD.
-proc ::tolrail::figures::delay {table {upper 1.15} {lower 1.00}} {
+proc ::tolrail::figures::delay {tables {upper 1.15} {lower 1.00}} {
+    set table [table_of $tables delay]
     lassign [signals $table v(vdd) v(pgood)] times vdd pgood
     set step [first_crossing $times $vdd [expr {0.5 * ($upper + $lower)}] fall]
     if {$step eq {}} {
@@ -120,7 +129,8 @@ proc ::tolrail::figures::delay {table {upper 1.15} {lower 1.00}} {
 # PD falls with VDD at its level. PGOOD is valid at its first rise through
 # half of VDD, and must stay above it to the end of the run. early_frac is
 # the largest PGOOD before the valid edge leaves the low band.
-proc ::tolrail::figures::wake {table} {
+proc ::tolrail::figures::wake {tables} {
+    set table [table_of $tables wake]
     variable low_fraction
     lassign [signals $table v(vdd) v(pd) v(pgood)] times vdd pd pgood
     set middle [half $vdd]
@@ -155,7 +165,8 @@ proc ::tolrail::figures::wake {table} {
 # current is the average over the second half of the PD-high time, the
 # enabled current over the last half of the time after PGOOD rose, when
 # the counter clock has stopped.
-proc ::tolrail::figures::supply {table} {
+proc ::tolrail::figures::supply {tables} {
+    set table [table_of $tables supply]
     lassign [signals $table v(vdd) v(pd) v(pgood) i(vdd)] times vdd pd pgood current
     set middle [half $vdd]
     set release [first_crossing $times $pd $middle fall]
@@ -178,7 +189,8 @@ proc ::tolrail::figures::supply {table} {
 # headroom: tail_vds_mv
 # ---------------------------------------------------------------------------
 
-proc ::tolrail::figures::headroom {table} {
+proc ::tolrail::figures::headroom {tables} {
+    set table [table_of $tables headroom]
     lassign [signals $table v(xpair.tail)] times tail
     return [dict create tail_vds_mv [expr {1000.0 * [lindex $tail end]}]]
 }
@@ -190,7 +202,8 @@ proc ::tolrail::figures::headroom {table} {
 # The reference current is settled when it stays within 10 percent of its
 # value at the end of the run. pd_us counts from PD falling through half of
 # its supply, ramp_us from the ramped supply passing 1.0 V.
-proc ::tolrail::figures::startup {table} {
+proc ::tolrail::figures::startup {tables} {
+    set table [table_of $tables startup]
     lassign [signals $table v(vdd_pd) v(pd_pd) iref_pd v(vdd_ramp) iref_ramp] \
         times vdd_pd pd iref_pd vdd_ramp iref_ramp
     set release [first_crossing $times $pd [half $vdd_pd] fall]
@@ -232,7 +245,8 @@ proc ::tolrail::figures::aspect_ratios {path} {
 # threshold conditions of the Schmitt-trigger section of "Chapter 5,
 # Comparator" (equations 5-25 and 5-26), with k1/k3 and k4/k6 from the
 # cell's W/L and VTN and |VTP| from the bench's constant-current probes.
-proc ::tolrail::figures::schmitt {table} {
+proc ::tolrail::figures::schmitt {tables} {
+    set table [table_of $tables schmitt]
     variable cell_folder
     lassign [signals $table v(vdd) v(in) v(out) vtn vtp ileak] times vdd input output vtn vtp leak
     set supply [lindex $vdd end]
@@ -273,7 +287,8 @@ proc ::tolrail::figures::schmitt {table} {
 #   high  PD low for longer than the wake limit and VDD above the good level
 #         for longer than the return time.
 # A slot counts as one error when any of its samples breaks the rule.
-proc ::tolrail::figures::chain {table} {
+proc ::tolrail::figures::chain {tables} {
+    set table [table_of $tables chain]
     variable trip_low
     variable good_level
     variable detect_limit

@@ -17,9 +17,10 @@ namespace eval ::tolrail::measure {
 # A table is a dict with the key names (the columns in file order) and one
 # key a column holding its list of values. The file is what ngspice writes
 # with wr_singlescale and wr_vecnames set: a header of names, then rows of
-# numbers. A short or garbled row, a time that runs backwards or a run that
-# stops before `until` seconds is an error, because each means the
-# simulation did not finish or the file was cut.
+# numbers, the first column being the scale (time, or the swept source).
+# A short or garbled row, a scale that turns back, or a run that stops
+# short of `until` (the analysis' last scale value) is an error, because
+# each means the simulation did not finish or the file was cut.
 proc ::tolrail::measure::read_table {path {until {}}} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
@@ -39,7 +40,7 @@ proc ::tolrail::measure::read_table {path {until {}}} {
     set count [llength $names]
     set columns [lrepeat $count {}]
     set number 1
-    set last -Inf
+    set direction 0
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
@@ -47,21 +48,27 @@ proc ::tolrail::measure::read_table {path {until {}}} {
             error "measure: $path line $number holds [llength $fields] fields, not $count (cut or garbled file)"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || $field eq "nan" || [string match -nocase *inf* $field]} {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
                 error "measure: $path line $number: '$field' is not a number"
             }
         }
-        set time [lindex $fields 0]
-        if {$time < $last} {
-            error "measure: $path line $number: time runs backwards ($time after $last)"
+        set scale [lindex $fields 0]
+        if {$number > 2} {
+            set step [expr {$scale - $last}]
+            if {$direction == 0} {
+                set direction [expr {$step > 0 ? 1 : ($step < 0 ? -1 : 0)}]
+            } elseif {$step * $direction < 0} {
+                error "measure: $path line $number: the scale turns back ($scale after $last)"
+            }
         }
-        set last $time
+        set last $scale
         for {set index 0} {$index < $count} {incr index} {
             lset columns $index end+1 [lindex $fields $index]
         }
     }
-    if {$until ne {} && $last < $until * (1.0 - 1e-6)} {
-        error "measure: $path ends at $last s, before the bench's end at $until s (cut file or stopped run)"
+    if {$until ne {} && ($direction >= 0 ? $last < $until - 1e-6 * abs($until)
+                                          : $last > $until + 1e-6 * abs($until))} {
+        error "measure: $path ends at $last, short of the analysis' end at $until (cut file or stopped run)"
     }
 
     set table [dict create names $names]

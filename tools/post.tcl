@@ -10,24 +10,31 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here figures.tcl]
 
-# Stop time of the deck's transient, so that a cut table is caught.
-proc deck_stop_time {path} {
+# The tables that the deck writes, each with the last scale value of the
+# analysis before it: the stop time of a transient or the end of a DC sweep.
+proc deck_tables {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    set stop {}
-    foreach {line step value suffix} [regexp -all -inline -line -nocase \
-            {^\s*\.?tran\s+(\S+)\s+([0-9.eE+-]+)([fpnum]?)} $text] {
-        set seconds [expr {$value * [dict get $scale [string tolower $suffix]]}]
-        if {$stop eq {} || $seconds > $stop} {
-            set stop $seconds
+    set number {([-+0-9.eE]+)([fpnum]?)}
+    set end {}
+    set tables {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.?tran\\s+\\S+\\s+$number" $line -> value suffix] ||
+                [regexp -nocase "^\\s*\\.?dc\\s+\\S+\\s+\\S+\\s+$number" $line -> value suffix]} {
+            set end [expr {$value * [dict get $scale [string tolower $suffix]]}]
+        } elseif {[regexp -nocase {^\s*wrdata\s+(\S+)} $line -> file]} {
+            if {$end eq {}} {
+                error "post: $path writes $file before any analysis"
+            }
+            dict set tables [file rootname $file] [list $file $end]
         }
     }
-    if {$stop eq {}} {
-        error "post: no transient found in $path"
+    if {[dict size $tables] == 0} {
+        error "post: $path writes no table"
     }
-    return $stop
+    return $tables
 }
 
 proc main {arguments} {
@@ -45,9 +52,12 @@ proc main {arguments} {
     if {[info commands ::tolrail::figures::$bench] eq {}} {
         error "post: no figures are defined for bench '$bench'"
     }
-    set until [deck_stop_time [file join $folder run.sp]]
-    set table [::tolrail::measure::read_table [file join $folder $bench.dat] $until]
-    dict for {name value} [::tolrail::figures::$bench $table] {
+    set tables {}
+    dict for {name entry} [deck_tables [file join $folder run.sp]] {
+        lassign $entry file end
+        dict set tables $name [::tolrail::measure::read_table [file join $folder $file] $end]
+    }
+    dict for {name value} [::tolrail::figures::$bench $tables] {
         puts [format "%s = %.6g" $name $value]
     }
 }

@@ -50,28 +50,35 @@ proc sample_times {stop step points} {
 # Trip: known falling trip 1.0800 V and rising trip 1.1120 V
 # ---------------------------------------------------------------------------
 
-# VDD holds at 1.2 V, falls fast to 1.100 V, slowly (1 mV/us) to 1.060 V,
-# then rises slowly to 1.130 V. PGOOD is a sharp copy of the comparison,
-# with 10 ns edges, so the crossing of half of VDD sits 5 ns after the
-# comparison changes: 5 uV of VDD at 1 mV/us.
-set vdd_points {{0 1.2} {5e-6 1.2} {6e-6 1.100} {46e-6 1.060} {116e-6 1.130}}
-set fall_at [expr {6e-6 + (1.100 - 1.0800) / 1e3}]
-set rise_at [expr {46e-6 + (1.1120 - 1.060) / 1e3}]
-set edges [list {0 0} {1e-6 0} {1.01e-6 1} [list $fall_at 1] \
-    [list [expr {$fall_at + 1e-8}] 0] [list $rise_at 0] [list [expr {$rise_at + 1e-8}] 1]]
-set rows {}
-foreach time [sample_times 116e-6 2e-7 $edges] {
-    set vdd [pwl $vdd_points $time]
-    lappend rows [list $time $vdd [expr {[pwl $edges $time] * $vdd}]]
+# Two DC sweeps in 0.25 mV steps, down from 1.13 V and up from 1.05 V.
+# PGOOD moves from VDD to 0 over 1 mV centred on the trip, so that it
+# crosses half of VDD exactly there.
+proc sweep {from to step} {
+    set points {}
+    set count [expr {int(round(abs($to - $from) / $step))}]
+    set sign [expr {$to > $from ? 1 : -1}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [expr {$from + $sign * $index * $step}]
+    }
+    return $points
 }
-write_table trip_known.dat {time v(vdd) v(pgood)} $rows
 
-# The same run with PGOOD inverted.
-write_table trip_swapped.dat {time v(vdd) v(pgood)} \
-    [lmap row $rows {lassign $row time vdd pgood; list $time $vdd [expr {$vdd - $pgood}]}]
+proc pgood_at {vdd trip} {
+    set share [expr {min(1.0, max(0.0, 0.5 + ($vdd - $trip) / 0.001))}]
+    return [expr {$share * $vdd}]
+}
 
-# The same run cut in the middle of a line, and cut at a line boundary.
-set channel [open [file join $folder trip_known.dat] r]
+set fall_rows [lmap vdd [sweep 1.13 1.05 0.00025] {list $vdd $vdd [pgood_at $vdd 1.0800]}]
+set rise_rows [lmap vdd [sweep 1.05 1.14 0.00025] {list $vdd $vdd [pgood_at $vdd 1.1120]}]
+write_table trip_fall.dat {v-sweep v(vdd) v(pgood)} $fall_rows
+write_table trip_rise.dat {v-sweep v(vdd) v(pgood)} $rise_rows
+
+# The falling sweep with PGOOD inverted.
+write_table trip_swapped.dat {v-sweep v(vdd) v(pgood)} \
+    [lmap row $fall_rows {lassign $row sweep vdd pgood; list $sweep $vdd [expr {$vdd - $pgood}]}]
+
+# The falling sweep cut in the middle of a line, and cut at a line boundary.
+set channel [open [file join $folder trip_fall.dat] r]
 set text [read $channel]
 close $channel
 set cut [string first "\n" $text [expr {[string length $text] / 2}]]
