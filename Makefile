@@ -11,6 +11,7 @@ NGSPICE     ?= ngspice
 VLNGGEN     ?= vlnggen
 YOSYS       ?= yosys
 TCLSH       ?= tclsh
+SIGNOFF     ?= signoff
 
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -35,7 +36,9 @@ LOGIC_NET   := $(LOGIC_DIR)/tolrail_logic.spice
 require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2; exit 1; }
 
 .DELETE_ON_ERROR:
-.PHONY: all cosim logic clean
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim logic sim test unit signoff clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -71,6 +74,29 @@ $(LOGIC_JSON): $(LOGIC_RTL) flow/synth.tcl $(LIBERTY)
 $(LOGIC_NET): $(LOGIC_JSON) flow/spice_netlist.tcl $(CELLS_SPICE)
 	$(call require,$(TCLSH))
 	$(TCLSH) flow/spice_netlist.tcl tolrail_logic $(LOGIC_JSON) $(CELLS_SPICE) $@
+
+# ---------------------------------------------------------------------------
+# Simulation and tests
+# ---------------------------------------------------------------------------
+
+# The whole chain at typical, with the figures that the post script prints
+sim: all
+	$(call require,$(SIGNOFF))
+	$(SIGNOFF) sim signoff/tolrail.toml chain --corner typ --samples 0
+
+unit:
+	$(call require,$(TCLSH))
+	$(TCLSH) tests/all.tcl
+
+# Every configuration, whole; a failed one stops make after all have run
+signoff: all
+	$(call require,$(SIGNOFF))
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:
