@@ -22,7 +22,7 @@ VDD   vdd 0 {vdd}
 VREFS vref_source 0 {vref}
 RREF  vref_source vref 10k
 
-VPDIN pd_in 0 {vdd}
+VPDIN pd_in 0 0
 XPDB  pdb pd_in vdd 0 sg13g2_inv_1
 XPD   pd pdb vdd 0 sg13g2_inv_1
 
