@@ -53,7 +53,8 @@ XLOAD2   comp_load2 comp vdd 0 sg13g2_inv_1
 dc VRAMP 0.590 0.610 20u
 let half_supply = v(vdd)[0] / 2
 meas dc balance find v-sweep when v(out2)=half_supply
-alterparam tap_balance = $&balance
+set balance_value = $&balance
+alterparam tap_balance = $balance_value
 reset
 
 * gain and bandwidth from the tap to OUT2 at the balance point
@@ -63,19 +64,23 @@ meas ac gain_low find gain_db at=1
 let corner_db = gain_low - 3
 meas ac bandwidth when gain_db=corner_db fall=1
 let gain = 10^(gain_low / 20)
+let sample = 1 / (4 * bandwidth)
+set gain_value = $&gain
+set sample_value = $&sample
 
 * output noise over the same band, referred to the tap by the gain
 noise v(out2) VRAMP dec 20 1 100meg
 setplot noise2
-let tap_noise = onoise_total / gain
-setplot ac1
+let tap_noise = onoise_total / $gain_value
+set noise_value = $&tap_noise
+echo "gain = $gain_value"
+echo "tap_noise_v = $noise_value"
+echo "tap_balance_v = $balance_value"
 
 * the sample time of the injected noise puts its band near the comparator's
-let sample = 1 / (4 * bandwidth)
-alterparam tap_sigma = $&tap_noise
-alterparam tap_sample = $&sample
+alterparam tap_sigma = $noise_value
+alterparam tap_sample = $sample_value
 reset
-print gain bandwidth tap_noise balance
 
 save v(vdd) v(comp) v(tap_ramp)
 tran 10n 120u

@@ -48,13 +48,8 @@ XLOAD1   comp_load1 comp vdd vss sg13g2_inv_1
 XLOAD2   comp_load2 comp vdd vss sg13g2_inv_1
 
 .control
-save v(xpair.tail) v(vss) v(out2)
+save v(xpair.tail) v(vss)
 tran 10n 40u
-meas tran chk_tail_drain_v find v(xpair.tail) at=40u
-meas tran chk_tail_source_v find v(vss) at=40u
-meas tran chk_out2_v find v(out2) at=40u
-let chk_tail_vds_mv = 1000 * (chk_tail_drain_v - chk_tail_source_v)
-print chk_tail_vds_mv
 set wr_singlescale
 set wr_vecnames
 wrdata headroom.dat v(xpair.tail) v(vss)

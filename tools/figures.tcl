@@ -189,10 +189,11 @@ proc ::tolrail::figures::supply {tables} {
 # headroom: tail_vds_mv
 # ---------------------------------------------------------------------------
 
+# The tail's drain is the pair's common source node; its source is VSS.
 proc ::tolrail::figures::headroom {tables} {
     set table [table_of $tables headroom]
-    lassign [signals $table v(xpair.tail)] times tail
-    return [dict create tail_vds_mv [expr {1000.0 * [lindex $tail end]}]]
+    lassign [signals $table v(xpair.tail) v(vss)] times drain source
+    return [dict create tail_vds_mv [expr {1000.0 * ([lindex $drain end] - [lindex $source end])}]]
 }
 
 # ---------------------------------------------------------------------------
