@@ -120,6 +120,11 @@ test wake-glitch {a glitch before the valid edge sets early_frac} -body {
     list [near [dict get $figures early_frac] 0.30 0.001] [near [dict get $figures valid_us] 4.005 0.01]
 } -result {1 1}
 
+test wake-clean {the valid edge itself does not count as early PGOOD} -body {
+    set figures [::tolrail::figures::wake [tables wake wake_clean.dat]]
+    list [expr {[dict get $figures early_frac] <= 0.02}] [near [dict get $figures valid_us] 4.1 0.01]
+} -result {1 1}
+
 test chain-clean {a clean chain has no error} -body {
     dict get [::tolrail::figures::chain [tables chain chain_clean.dat]] errors
 } -result 0

@@ -18,6 +18,7 @@ namespace eval ::tolrail::figures {
     variable wake_limit    7.0e-6
     variable low_fraction  0.10
     variable low_floor     0.050
+    variable quiet_fraction 0.02
 
     # chain bench
     variable slot          100e-9
@@ -128,10 +129,12 @@ proc ::tolrail::figures::delay {tables {upper 1.15} {lower 1.00}} {
 
 # PD falls with VDD at its level. PGOOD is valid at its first rise through
 # half of VDD, and must stay above it to the end of the run. early_frac is
-# the largest PGOOD before the valid edge leaves the low band.
+# the largest PGOOD, as a share of VDD, from PD falling to the last sample
+# before the valid edge at which PGOOD is still within the quiet band, so
+# that a glitch counts and the valid edge itself does not.
 proc ::tolrail::figures::wake {tables} {
+    variable quiet_fraction
     set table [table_of $tables wake]
-    variable low_fraction
     lassign [signals $table v(vdd) v(pd) v(pgood)] times vdd pd pgood
     set middle [half $vdd]
     set release [first_crossing $times $pd $middle fall]
@@ -145,10 +148,9 @@ proc ::tolrail::figures::wake {tables} {
     if {[first_crossing $times $pgood $middle fall $valid] ne {}} {
         error "wake: PGOOD falls again after its valid edge"
     }
-    set band [lmap supply $vdd {expr {$low_fraction * $supply}}]
-    set edge $valid
-    foreach time [crossings $times $pgood $band rise] {
-        if {$time >= $release && $time <= $valid} {
+    set edge $release
+    foreach time $times supply $vdd value $pgood {
+        if {$time >= $release && $time <= $valid && $value <= $quiet_fraction * $supply} {
             set edge $time
         }
     }

@@ -118,6 +118,14 @@ foreach time [sample_times 10e-6 2e-7 [concat $pd_points $pgood_points]] {
 }
 write_table wake_glitch.dat {time v(vdd) v(pd) v(pgood)} $rows
 
+# The same wake with no glitch and a valid edge of 200 ns.
+set pgood_points {{0 0} {6e-6 0} {6.2e-6 1.2} {10e-6 1.2}}
+set rows {}
+foreach time [sample_times 10e-6 2e-8 [concat $pd_points $pgood_points]] {
+    lappend rows [list $time 1.2 [pwl $pd_points $time] [pwl $pgood_points $time]]
+}
+write_table wake_clean.dat {time v(vdd) v(pd) v(pgood)} $rows
+
 # ---------------------------------------------------------------------------
 # Chain: a clean sequence and one with PGOOD high during the sag
 # ---------------------------------------------------------------------------
