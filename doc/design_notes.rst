@@ -38,17 +38,89 @@ little headroom at slow: the loop stopped below 1.06 V (0.060 uA at
 1.0 V). An NMOS switch gated by PDB replaced it and keeps the loop running
 down to 0.7 V at slow.
 
-2. Schmitt trigger
+2. Comparator
+=============
+
+2.1 Gain spread over the corners
+--------------------------------
+
+The unit NMOS of the pair (with its halo implant) gives the first stage a
+gain of only about 30. A long second-stage PMOS in moderate inversion then
+gave a gain from the tap to OUT2 of 851 to 1883 over the corners, because
+its gm/Id falls from 24/V to 9/V. Each second-stage finger is now a long
+top device over a minimum-length drain device: the top sets the current,
+so the balance point tracks the mirror, and the short device sets the
+output conductance. The gain is 626 to 684 (scratch AC runs at typical,
+slow and fast).
+
+2.2 Offset drift with a short second stage alone
+------------------------------------------------
+
+A short PMOS alone in the second stage gave 2 to 10 mV of systematic
+offset over the corners, because short and long PMOS thresholds move
+differently with process and temperature. The long top device of each
+finger fixed it (offset -0.81 to +0.27 mV at the balance point).
+
+2.3 Slow detection from a large second stage
+--------------------------------------------
+
+Matching the second stage to the mirror unit put about 1 pF on OUT1, and
+the mirror's output device in triode added gate-drain capacitance while
+OUT1 sat high, so detection took 1.0 to 1.7 us at slow. Smaller finger tops
+and two mirror fingers a side instead of three brought the response to a
+29 mV tap step to 0.33 us at slow.
+
+2.4 Replica branch starved at slow
+----------------------------------
+
+Two stacked PMOS diodes in the replica left its current copy 0.12 V of
+headroom at slow. The copy's cascode now takes its gate from the replica's
+source node.
+
+2.5 Sink against the gain stage
+-------------------------------
+
+At mid-rail the sink carried 35 percent more than four times its diode
+current, so the gain stage beat it only by 1.4 to 2.0 instead of at least
+2. Five gain fingers over a one-third-finger replica give 2.66 to 4.12.
+
+2.6 Pull-up gate leakage in power-down
+--------------------------------------
+
+With its gates at VSS the 90 um2 pull-up drew 22 nA of gate tunnelling
+current at fast in power-down, and the comparator 29.5 nA in all. Its gates
+now sit on PD, which is at VSS whenever the block is on, and the comparator
+draws 7.2 nA in power-down at fast.
+
+2.7 False good on a slow ramp at slow
+-------------------------------------
+
+On a VDD ramp at slow COMP read good from 0.55 to 0.74 V, because OUT1 can
+only reach the tail level and nothing lifted OUT2 yet. A 7 x 7 um MIM
+capacitor from VDD to OUT2 makes OUT2 follow the rail while the stage is
+off.
+
+2.8 Slow wake from a 1 us sink filter
+-------------------------------------
+
+With 0.86 MOhm and 0.94 pF on the sink gate, COMP rose 6.4 us after PD fell
+at slow, because only the 42 nA copy current charges the filter. The filter
+is now 2.7 MOhm and 73 fF, about 0.35 us at typical and 0.5 us at slow,
+shorter than the 1 us of the plan. The bias-from-zero and VDD-ramp checks
+still hold OUT2 high while the bias starts (scratch runs at the three
+corners), and the wake bench gives 6.25 us at slow.
+
+3. Schmitt trigger
 ==================
 
-2.1 Narrow-width effect
+3.1 Narrow-width effect
 -----------------------
 
 With 0.15 um NMOS the upper threshold did not follow the width of XM3,
 because the threshold of a 0.15 um device differs from that of a wide one
 in this kit. Every NMOS of the trigger is now 0.3 um wide or more.
 
-2.2 Hand thresholds off by 70 to 80 mV
+3.2 Hand thresholds off by 70 to 80 mV
 --------------------------------------
 
 Equations 5-25 and 5-26 of the Schmitt-trigger section of "Chapter 5,
@@ -61,10 +133,32 @@ deflection estimates 5-37 and 5-38 predict that a wider XM2 or XM5 moves
 the thresholds outwards, while simulation moves them inwards, so they
 were used only to keep XM2 and XM5 well above XM1 and XM4.
 
-3. Benches
+4. Simulation
+=============
+
+4.1 Devices beyond the model's length range
+-------------------------------------------
+
+The first cuts used PMOS of 48 um (bias start-up) and 75 um (stage-2
+pull-up), while the kit's PSP card states a valid range of L from 0.13 to
+10 um. With them the macro's transient stopped with "timestep too small" at
+fast events (the 50 ns dip, the Schmitt trigger's switch). Both stacks are
+now made of 10 um devices with the same total length, and the core then
+runs through the whole chain sequence.
+
+4.2 Trip read through the first-stage lag
+-----------------------------------------
+
+A VDD ramp of 1 mV/us across the falling window read the falling trip
+1.3 mV low at typical, because OUT1 leaves its rail slowly near the balance
+point. A slower ramp would have broken the 5 s a run that the mismatch runs
+need. The trip bench now sweeps VDD quasi-statically by DC sweeps, down and
+then up, each starting where one state alone exists.
+
+5. Benches
 ==========
 
-3.1 Corner supply in fixed-level benches
+5.1 Corner supply in fixed-level benches
 ----------------------------------------
 
 signoff refuses a bench whose row is judged at corners of different
@@ -74,3 +168,18 @@ the rail itself cannot follow the corner. The receiver of PGOOD, which
 sits on the chip side, is now fed from the corner supply, and the PD
 release of the startup bench runs at the corner supply, for which the
 specification gives no level.
+
+5.2 Chatter bench powered the comparator down
+---------------------------------------------
+
+The first chatter deck fed PD from the corner supply through two
+inverters, so the comparator under test sat in power-down. PD is now held
+low.
+
+5.3 Early PGOOD read from the valid edge
+----------------------------------------
+
+The first wake measurement ended its window at the valid edge's 10 percent
+crossing, so the foot of the edge itself read as early PGOOD (0.059 of VDD
+at typical, with no glitch present). The window now ends at the last
+sample within 2 percent of VDD, and a clean-edge case guards it.
