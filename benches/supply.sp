@@ -31,7 +31,7 @@ XLOAD pgood_load pgood vdrv 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(pd) v(pgood) i(vdd)
-tran 10n 50u
+tran 10n 50u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(vdd) v(pd) v(pgood) i(vdd)

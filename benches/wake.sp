@@ -31,7 +31,7 @@ XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(pd) v(pgood)
-tran 10n 22u
+tran 10n 22u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vdd) v(pd) v(pgood)
