@@ -146,7 +146,29 @@ fast events (the 50 ns dip, the Schmitt trigger's switch). Both stacks are
 now made of 10 um devices with the same total length, and the core then
 runs through the whole chain sequence.
 
-4.2 Trip read through the first-stage lag
+4.2 NaN with the kit-cell logic on VDDL
+---------------------------------------
+
+With the blanking logic as kit cells behind the VDDL header, the chain,
+wake and supply benches stopped with "timestep too small" at CLK edges,
+at PD release and at the Schmitt trigger's switch; ngspice's debug output
+showed the solution turning to NaN. The kit's PSP model in Verilog-A has
+no voltage limiting, and ngspice retries a failed step of a compiled model
+from the last Newton iterate rather than from the last accepted point. A
+single long step across a switching event (10 ns, set by the charge
+tolerance of 1e-13 C, which is far above the 1 fC of a logic node) let
+Newton push a leakage-held stack node inside the clock gate to tens of
+volts, and VDDL, an unknown behind the header, ran away with it; every
+retry then started from NaN. An instrumented copy of the kit's model,
+compiled in a scratch folder, showed the divergence iteration by
+iteration, and the model evaluated cleanly at the last accepted point.
+With a charge tolerance of 1e-16 C (below one logic node's charge) and a
+1 ns step limit in the three benches that run the kit-cell logic, the
+chain runs to its end at tt 27 C, ss -40 C and ff 105 C (786 s, 1042 s and
+845 s), and the PGOOD edges agree to 0.1 ns across step settings of 1 ns
+and 2 ns and the KLU solver. Neither setting changes the circuit.
+
+4.3 Trip read through the first-stage lag
 -----------------------------------------
 
 A VDD ramp of 1 mV/us across the falling window read the falling trip
