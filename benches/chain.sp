@@ -50,7 +50,7 @@ XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(pd) v(pgood)
-tran 10n 120u 0 1n
+tran 10n 120u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(vdd) v(pd) v(pgood)

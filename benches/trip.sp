@@ -32,12 +32,21 @@ XCORE vdd 0 vref pd done comp vddl pgood tolrail_core
 VCTL  vctl 0 {vdd}
 XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
+* The tap select closes a positive loop, so the operating point has an
+* unstable middle solution beside the two states; a mismatch sample at
+* slow landed on it with PGOOD at 0.54 V. Each sweep's first point is
+* guided into the state that alone is stable there.
+.param state = 1.13
+.nodeset v(pgood)={state} v(comp)={state}
+
 .control
 save v(vdd) v(pgood)
 set wr_singlescale
 set wr_vecnames
 dc VDD 1.13 1.05 -0.5m
 wrdata trip_fall.dat v(vdd) v(pgood)
+alterparam state = 0
+reset
 dc VDD 1.05 1.14 0.5m
 wrdata trip_rise.dat v(vdd) v(pgood)
 .endc

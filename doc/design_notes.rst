@@ -167,6 +167,9 @@ With a charge tolerance of 1e-16 C (below one logic node's charge) and a
 chain runs to its end at tt 27 C, ss -40 C and ff 105 C (786 s, 1042 s and
 845 s), and the PGOOD edges agree to 0.1 ns across step settings of 1 ns
 and 2 ns and the KLU solver. Neither setting changes the circuit.
+The chain bench, whose 120 us took up to 20 minutes at slow with the
+1 ns limit and then ran out of its time in a full sign-off run, now uses a
+2 ns limit; the wake and supply benches keep 1 ns.
 
 4.3 Trip read through the first-stage lag
 -----------------------------------------
@@ -176,6 +179,31 @@ A VDD ramp of 1 mV/us across the falling window read the falling trip
 point. A slower ramp would have broken the 5 s a run that the mismatch runs
 need. The trip bench now sweeps VDD quasi-statically by DC sweeps, down and
 then up, each starting where one state alone exists.
+
+4.4 Operating point of the core
+-------------------------------
+
+In a full sign-off run, 67 of the 300 mismatch runs of the trip bench and
+the slow runs of the trip, chatter and ramp benches stopped with "Transient
+op failed". Plain Newton, gmin stepping and, at slow, source stepping all
+fail on the core's operating point, so ngspice falls back to a transient
+operating point, which then also failed in some samples. A conductance of
+1 pS from every node to ground (rshunt of 1e12 Ohm, at most 0.3 nA over
+the whole macro at 1.32 V) lets the fallback finish in every run tried,
+and the slow trip run fell from 105 s to 16 s with the same trip figures
+(1.07825 V and 1.11125 V). Why Newton fails is still open.
+
+4.5 Trip bench on the unstable middle solution
+----------------------------------------------
+
+With rshunt in place, slow mismatch sample 4 of the trip bench started its
+falling sweep with PGOOD at 0.54 V and COMP between the rails. The tap
+select closes a positive loop, so beside the two states there is an
+unstable middle solution, which the operating point found. Each sweep now
+starts from a .nodeset of PGOOD and COMP in the state that alone is stable
+at its first point (1.13 V good, 1.05 V bad). Six samples at each corner
+then gave falling trips of 1.0753 to 1.0868 V, and a run took about 8 s
+alone at slow, against the review's aim of 5 s.
 
 5. Benches
 ==========

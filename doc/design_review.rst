@@ -98,4 +98,8 @@ severity is that of the unfixed case.
        follows VDD through a weak switch. When VDD falls fast below it, a
        sense device raises a node from the reservoir that pulls PGOOD low and
        holds COMP low, which clears the logic.
-     - Chain bench, fast fall to 0.3 V held for 10 us (function rows).
+     - Chain bench, fast fall to 0.3 V held for 10 us (function rows). A
+       core-only run at slow, -40 C, with DONE tied high, showed the case on
+       a copy without the detector's two pull-downs: PGOOD stayed at 0.300 V,
+       equal to VDD, for the whole 10 us. With them PGOOD was below 0.1 mV
+       from 1 us after the fall.
