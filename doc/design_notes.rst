@@ -110,6 +110,21 @@ shorter than the 1 us of the plan. The bias-from-zero and VDD-ramp checks
 still hold OUT2 high while the bias starts (scratch runs at the three
 corners), and the wake bench gives 6.25 us at slow.
 
+2.9 PGOOD of an unpowered macro at -40 C
+----------------------------------------
+
+The chain bench at slow counts 74 errors, all in the first 7.4 us of the
+supply ramp, where VDD is below 0.45 V and PGOOD sits at 0.11 to 0.15 V
+against the bench's floor of 50 mV; typical and fast count none. The
+receiver of PGOOD is powered from the chip side, and its gate leakage
+lifts the PGOOD node while no device of the macro conducts. A DC run of the
+core at slow with VDD at 0 V gave PGOOD 0.106 V with the receiver's supply
+at 1.08 V and 2.4 uV with it at 0 V. A sixteen times wider PGOOD pull-down
+lowered it only to 0.103 V, because at -40 C its leakage at zero gate
+voltage is far below the receiver's gate current. The level is a valid
+low for the receiver, but the chain's rule is not met, so the function row
+at slow stays open.
+
 3. Schmitt trigger
 ==================
 
@@ -191,7 +206,23 @@ operating point, which then also failed in some samples. A conductance of
 1 pS from every node to ground (rshunt of 1e12 Ohm, at most 0.3 nA over
 the whole macro at 1.32 V) lets the fallback finish in every run tried,
 and the slow trip run fell from 105 s to 16 s with the same trip figures
-(1.07825 V and 1.11125 V). Why Newton fails is still open.
+(1.07825 V and 1.11125 V).
+
+The cause was traced in scratch decks. Plain Newton turns to NaN on any
+stack of three or more PMOS in series, whatever their size (one segment of
+the stage-2 pull-up at typical shows it), because the kit's PSP model has
+no voltage limiting; the pull-up and start-up stacks hold 59 and 13 such
+inner nodes. Gmin stepping then stalls at a fold of the PGOOD and tap
+select loop (with the select driven by a source it completes at typical),
+and source stepping at slow lands on the loop's middle state. A nodeset of
+all 124 inner nodes made plain Newton converge at typical, fast and six
+slow mismatch samples, and showed the transient operating point unsettled
+at slow: the stage-2 finger nodes read 1.21 V against 0.13 V and OUT2 was
+off by up to 1.2 mV. That nodeset fits one state at one supply and would
+have to be regenerated after every change, so it was not adopted. The trip
+figures are read from sweep points after the first, each a Newton solution
+from the last, so the unsettled first point does not enter them. The AC
+and noise points of the chatter bench still start from the fallback.
 
 4.5 Trip bench on the unstable middle solution
 ----------------------------------------------
@@ -202,8 +233,20 @@ select closes a positive loop, so beside the two states there is an
 unstable middle solution, which the operating point found. Each sweep now
 starts from a .nodeset of PGOOD and COMP in the state that alone is stable
 at its first point (1.13 V good, 1.05 V bad). Six samples at each corner
-then gave falling trips of 1.0753 to 1.0868 V, and a run took about 8 s
-alone at slow, against the review's aim of 5 s.
+then gave falling trips of 1.0753 to 1.0868 V. In the full sign-off run
+that followed, 12 of the 303 trip runs still gave no value. In two the
+falling sweep started on the middle solution all the same, because dynamic
+gmin stepping carries the operating point away from the nodeset. In three
+the rising sweep, at the end of the low branch, jumped to the middle
+solution (PGOOD at 0.535 V, just under half of VDD) instead of the high
+one. In seven ngspice's transient fallback stopped with "timestep too
+small". A transient trip bench, which cannot rest on an unstable solution,
+was tried on the failing sample: at a 0.25 mV/us ramp it needed a 100 ns
+step limit to cross the trip without the NaN of section 4.2, and took 27 s.
+The falling_trip_mismatch row therefore stays open. A trip run takes 5 to
+18 s on a loaded machine (typical 9.8 s, fast 4.9 s, slow 18.3 s, each run
+alone while a sign-off run used five cores), against the review's aim of
+5 s.
 
 5. Benches
 ==========
