@@ -88,7 +88,9 @@ make test     # tcltest suite, then signoff run on every configuration
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-CI_WALL_TIME
+The last full run of `.ci/run`, on a clean clone of commit 6a9a5e6 with an
+empty HOME on this machine's 8 cores, took 1441 s (24 minutes) for
+`make test` and ended in SIGNOFF OPEN.
 
 ## 5. Files
 
