@@ -35,7 +35,8 @@ XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 * The tap select closes a positive loop, so the operating point has an
 * unstable middle solution beside the two states; a mismatch sample at
 * slow landed on it with PGOOD at 0.54 V. Each sweep's first point is
-* guided into the state that alone is stable there.
+* guided towards the state that alone is stable there, though ngspice's
+* gmin stepping can still carry it to the middle solution.
 .param state = 1.13
 .nodeset v(pgood)={state} v(comp)={state}
 
