@@ -204,9 +204,11 @@ op failed". Plain Newton, gmin stepping and, at slow, source stepping all
 fail on the core's operating point, so ngspice falls back to a transient
 operating point, which then also failed in some samples. A conductance of
 1 pS from every node to ground (rshunt of 1e12 Ohm, at most 0.3 nA over
-the whole macro at 1.32 V) lets the fallback finish in every run tried,
-and the slow trip run fell from 105 s to 16 s with the same trip figures
-(1.07825 V and 1.11125 V).
+the whole macro at 1.32 V) let the fallback finish in the nominal slow
+trip, chatter and headroom runs and two slow ramp samples tried next,
+though not in one chatter mismatch sample, and the slow trip run fell
+from 105 s to 16 s with the same trip figures (1.07825 V and 1.11125 V).
+It still stops in 7 of the 300 trip mismatch runs (section 4.5).
 
 The cause was traced in scratch decks. Plain Newton turns to NaN on any
 stack of three or more PMOS in series, whatever their size (one segment of

@@ -55,8 +55,10 @@ commit, as no row uses that bench.
 | function_typical | chain.errors | 0 | 0 | typ |
 | Schmitt VH, VL | schmitt.vh_v, vl_v | 0.698 V, 0.398 V (hand 0.778 V, 0.328 V) | none | typ |
 
-The same run met every row above at the slow and fast corners as well,
-except the function row at slow (74 errors at a supply below 0.45 V). The
+The same run met at slow and fast as well every row above that the
+specification gives at all three corners. The function row, which holds
+the chain at every corner, missed at slow (74 errors at a supply below
+0.45 V). The
 falling trip over 100 mismatch samples a corner, the model, the logic
 bench, the flow, the layout and the planted faults are not done. Each
 stands in `signoff/pending` with its best figure and reason, so the
