@@ -10,6 +10,10 @@ tolrail chatter bench
 
 * Balance, noise and sample time are found by the analyses below and set
 * with alterparam before the transient.
+* Newton alone does not find the comparator's operating point, and the
+* transient fallback needs a path to ground at every node: 1 pS a node.
+.option rshunt=1e12
+
 .param tap_balance = 0.6
 .param tap_sigma   = 0
 .param tap_sample  = 100n
@@ -38,9 +42,9 @@ RTAP   tap_noise vtap 320k
 * Comparator
 * ---------------------------------------------------------------------------
 
-XBIAS    vdd 0 pd pdb vbn                   tolrail_bias
+XBIAS    vdd 0 pd pdb vbn run               tolrail_bias
 XPAIR    vdd 0 vtap vref vbn pd pdb out1    tolrail_pair
-XSTAGE2  vdd 0 out1 vbn vref pd pdb out2    tolrail_stage2
+XSTAGE2  vdd 0 out1 vbn vref pd pdb run out2 tolrail_stage2
 XSCHMITT vdd 0 out2 comp                    tolrail_schmitt
 XCVTAP   vtap 0 cparasitic c=10f
 XCOUT1   out1 0 cparasitic c=5f

@@ -36,9 +36,9 @@ RTAP  tap_source vtap 320k
 * Comparator
 * ---------------------------------------------------------------------------
 
-XBIAS    vdd vss pd pdb vbn                   tolrail_bias
+XBIAS    vdd vss pd pdb vbn run               tolrail_bias
 XPAIR    vdd vss vtap vref vbn pd pdb out1    tolrail_pair
-XSTAGE2  vdd vss out1 vbn vref pd pdb out2    tolrail_stage2
+XSTAGE2  vdd vss out1 vbn vref pd pdb run out2 tolrail_stage2
 XSCHMITT vdd vss out2 comp                    tolrail_schmitt
 XCVTAP   vtap vss cparasitic c=10f
 XCVREF   vref vss cparasitic c=15f

@@ -6,14 +6,26 @@ tolrail trip bench
 .include ../cells/tolrail_core.spice
 
 * ---------------------------------------------------------------------------
-* Supplies and sources
+* Supply ramp
 * ---------------------------------------------------------------------------
 
-* VDD is swept quasi-statically, down from 1.13 V and then up from 1.05 V.
-* Each sweep starts where one state alone exists, and each point starts
-* from the last, so the sweeps follow the hysteresis. A ramp at 1 mV/us
-* read 1.3 mV low at typical from the first-stage lag.
-VDD   vdd 0 dc 1.13
+* The core powers up from 0 V, so no operating point of the tap-select
+* loop is solved, then VDD crosses each window slowly: down through the
+* falling trip, and up through the rising one.
+.param rate      = 0.3
+.param fall_top  = 1.098
+.param fall_end  = 1.062
+.param rise_low  = 1.096
+.param rise_end  = 1.132
+.param t_up      = 10u
+.param t_settle  = 20u
+.param t_fall    = {t_settle + 4u}
+.param t_low     = {t_fall + (fall_top - fall_end) / rate * 1e-3}
+.param t_rise    = {t_low + 4u}
+.param t_end     = {t_rise + (rise_end - rise_low) / rate * 1e-3}
+
+VDD   vdd 0 pwl(0 0  {t_up} 1.14  {t_settle} 1.14  {t_fall} {fall_top}
++               {t_low} {fall_end}  {t_rise} {rise_low}  {t_end} {rise_end})
 VREFS vref_source 0 {vref}
 RREF  vref_source vref 10k
 
@@ -32,24 +44,16 @@ XCORE vdd 0 vref pd done comp vddl pgood tolrail_core
 VCTL  vctl 0 {vdd}
 XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 
-* The tap select closes a positive loop, so the operating point has an
-* unstable middle solution beside the two states; a mismatch sample at
-* slow landed on it with PGOOD at 0.54 V. Each sweep's first point is
-* guided towards the state that alone is stable there, though ngspice's
-* gmin stepping can still carry it to the middle solution.
-.param state = 1.13
-.nodeset v(pgood)={state} v(comp)={state}
+* Trapezoidal integration. Gear at the same step limit stopped with
+* "timestep too small" at the Schmitt switch in 2 of 100 slow samples.
+.option method=trap
 
 .control
 save v(vdd) v(pgood)
+tran 20n 268u 0 100n uic
 set wr_singlescale
 set wr_vecnames
-dc VDD 1.13 1.05 -0.5m
-wrdata trip_fall.dat v(vdd) v(pgood)
-alterparam state = 0
-reset
-dc VDD 1.05 1.14 0.5m
-wrdata trip_rise.dat v(vdd) v(pgood)
+wrdata trip.dat v(vdd) v(pgood)
 .endc
 
 .end

@@ -40,6 +40,17 @@ XMGN3 gn2 PDB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMOP PGOOD pgb VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMON PGOOD pgb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
+* Passive pull-down, the only path to VSS while VDD is below every
+* threshold. The receiver's gate current (2.6 pA at ss -40 C) would lift
+* an unpowered PGOOD to 0.1 V. Six units of 0.5u x 90u, about 1.5 MOhm at
+* tt 27 C and 2.3 MOhm at wcs -40 C: 6 uV of lift, 0.8 uA while PGOOD is high.
+XRPG1 PGOOD rpg1  VSS rhigh w=0.5u l=90u
+XRPG2 rpg1  rpg2  VSS rhigh w=0.5u l=90u
+XRPG3 rpg2  rpg3  VSS rhigh w=0.5u l=90u
+XRPG4 rpg3  rpg4  VSS rhigh w=0.5u l=90u
+XRPG5 rpg4  rpg5  VSS rhigh w=0.5u l=90u
+XRPG6 rpg5  VSS   VSS rhigh w=0.5u l=90u
+
 * ---------------------------------------------------------------------------
 * Collapse detector
 * ---------------------------------------------------------------------------

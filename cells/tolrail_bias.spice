@@ -2,7 +2,7 @@
 * tolrail_bias.spice  beta-multiplier bias with start-up
 * ---------------------------------------------------------------------------
 
-.subckt tolrail_bias VDD VSS PD PDB VBN
+.subckt tolrail_bias VDD VSS PD PDB VBN RUN
 
 * ---------------------------------------------------------------------------
 * Beta multiplier, K = 8
@@ -76,5 +76,15 @@ XM12  SS   PD   VSS  VSS  sg13_lv_nmos  w=0.15u l=0.13u
 * injector, pulls VBP low through XM7 while the loop is off; on D2 it sees
 * no drain voltage in power-down and does not leak
 XM13  D2   SS   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* ---------------------------------------------------------------------------
+* Run flag
+* ---------------------------------------------------------------------------
+
+* RUN is low while the loop is stopped (SS high) and high once it runs or in
+* power-down, where XM12 holds SS low. Stage 2 lifts OUT2 with it. Short
+* NMOS and a 0.5 um PMOS: the NMOS is the off device in power-down.
+XM14  RUN  SS   VDD  VDD  sg13_lv_pmos  w=0.15u l=0.5u
+XM15  RUN  SS   VSS  VSS  sg13_lv_nmos  w=0.15u l=0.13u
 
 .ends tolrail_bias

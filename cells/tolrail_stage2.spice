@@ -1,21 +1,8 @@
 * ---------------------------------------------------------------------------
-* tolrail_stage2.spice  PMOS gain stage, replica-biased sink, pull-up
+* tolrail_stage2.spice  PMOS gain stage, replica-biased sink, start-up pull-up
 * ---------------------------------------------------------------------------
 
-* ---------------------------------------------------------------------------
-* Pull-up segment, six 10 um PMOS in series
-* ---------------------------------------------------------------------------
-
-.subckt tolrail_stage2_pullup TOP BOTTOM G B
-XM1    p1     G  TOP  B  sg13_lv_pmos  w=0.15u l=10u
-XM2    p2     G  p1   B  sg13_lv_pmos  w=0.15u l=10u
-XM3    p3     G  p2   B  sg13_lv_pmos  w=0.15u l=10u
-XM4    p4     G  p3   B  sg13_lv_pmos  w=0.15u l=10u
-XM5    p5     G  p4   B  sg13_lv_pmos  w=0.15u l=10u
-XM6    BOTTOM G  p5   B  sg13_lv_pmos  w=0.15u l=10u
-.ends tolrail_stage2_pullup
-
-.subckt tolrail_stage2 VDD VSS OUT1 VBN VREF PD PDB OUT2
+.subckt tolrail_stage2 VDD VSS OUT1 VBN VREF PD PDB RUN OUT2
 
 * ---------------------------------------------------------------------------
 * Gain stage
@@ -43,7 +30,7 @@ XMA5B  OUT2  OUT1  ma5   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XCUP   VDD   OUT2            cap_cmim       w=7u    l=7u
 
 * ---------------------------------------------------------------------------
-* Sink and pull-up
+* Sink and start-up pull-up
 * ---------------------------------------------------------------------------
 
 * four units at four times the diode current: 0.45 uA, and 0.61 uA with
@@ -56,23 +43,10 @@ XMS4   OUT2  sg    foot  VSS  sg13_lv_nmos  w=2u    l=2u
 * the long sink leaks more than this switch, which breaks it in power-down
 XMF    foot  PDB   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
 
-* 600 um of channel in series: about 8 nA, at most 3.4 % of the sink over
-* the corners, so a missing bias leaves OUT2 high. The kit's PSP card is
-* valid to L = 10 um, so the stack is 60 devices of 10 um in ten segments.
-* The gates sit on PD, which is at VSS whenever the block is on. In
-* power-down they go to VDD, because 90 um2 of thin oxide with VDD across
-* it draws 22 nA of gate current at fast; OUT2 is then held high by the
-* gain stage.
-XMU1   VDD   u1    PD  VDD  tolrail_stage2_pullup
-XMU2   u1    u2    PD  VDD  tolrail_stage2_pullup
-XMU3   u2    u3    PD  VDD  tolrail_stage2_pullup
-XMU4   u3    u4    PD  VDD  tolrail_stage2_pullup
-XMU5   u4    u5    PD  VDD  tolrail_stage2_pullup
-XMU6   u5    u6    PD  VDD  tolrail_stage2_pullup
-XMU7   u6    u7    PD  VDD  tolrail_stage2_pullup
-XMU8   u7    u8    PD  VDD  tolrail_stage2_pullup
-XMU9   u8    u9    PD  VDD  tolrail_stage2_pullup
-XMU10  u9    OUT2  PD  VDD  tolrail_stage2_pullup
+* Holds OUT2 high, and so COMP low, whenever the bias loop is stopped: RUN
+* is low until the start-up sense sees VBN. It is off whenever the loop
+* runs, so it takes no share of the sink and adds no offset.
+XMU    OUT2  RUN   VDD   VDD  sg13_lv_pmos  w=0.15u l=1u
 
 * ---------------------------------------------------------------------------
 * Replica branch
@@ -112,12 +86,20 @@ XMD    nb    nb    VSS   VSS  sg13_lv_nmos  w=2u    l=2u
 * Sink gate filter
 * ---------------------------------------------------------------------------
 
-* 2.7 MOhm into the smallest MIM cap and the sink gates, 0.11 pF in all:
-* 0.35 us at typical and 0.5 us at slow with the diode's 1/gm, long enough
+* 2.7 MOhm in nine units into the smallest MIM cap and the sink gates,
+X
 * for OUT1 to settle before the sink turns on when the bias starts. It is
 * kept under 1 us because only the copy current charges this node, so at
 * slow a larger cap delays COMP at wake beyond 3 us after PD falls.
-XRC    nb    sg    VSS       rhigh          w=0.5u  l=900u
+XRC1   nb    sf1   VSS       rhigh          w=0.5u  l=100u
+XRC2   sf1   sf2   VSS       rhigh          w=0.5u  l=100u
+XRC3   sf2   sf3   VSS       rhigh          w=0.5u  l=100u
+XRC4   sf3   sf4   VSS       rhigh          w=0.5u  l=100u
+XRC5   sf4   sf5   VSS       rhigh          w=0.5u  l=100u
+XRC6   sf5   sf6   VSS       rhigh          w=0.5u  l=100u
+XRC7   sf6   sf7   VSS       rhigh          w=0.5u  l=100u
+XRC8   sf7   sf8   VSS       rhigh          w=0.5u  l=100u
+XRC9   sf8   sg    VSS       rhigh          w=0.5u  l=100u
 XCC    sg    VSS             cap_cmim       w=7u    l=7u
 
 * ---------------------------------------------------------------------------

@@ -28,19 +28,23 @@ proc near {value expected tolerance} {
 # Known crossings
 # ---------------------------------------------------------------------------
 
-proc trip_tables {fall rise} {
-    return [dict create trip_fall [case $fall 1.05] trip_rise [case $rise 1.14]]
+proc trip_tables {name} {
+    return [dict create trip [case $name 268e-6]]
 }
 
-test trip-known-fall {falling trip of a sweep with a known crossing} -body {
-    set figures [::tolrail::figures::trip [trip_tables trip_fall.dat trip_rise.dat]]
+test trip-known-fall {falling trip of a ramp with a known crossing} -body {
+    set figures [::tolrail::figures::trip [trip_tables trip.dat]]
     near [dict get $figures fall_v] 1.0800 0.00005
 } -result 1
 
-test trip-known-hysteresis {hysteresis of the same sweeps} -body {
-    set figures [::tolrail::figures::trip [trip_tables trip_fall.dat trip_rise.dat]]
+test trip-known-hysteresis {hysteresis of the same ramps} -body {
+    set figures [::tolrail::figures::trip [trip_tables trip.dat]]
     near [dict get $figures hyst_mv] 32.0 0.1
 } -result 1
+
+test trip-middle {PGOOD stopped near half of VDD gives no trip} -body {
+    ::tolrail::figures::trip [trip_tables trip_middle.dat]
+} -returnCodes error -match glob -result {trip: PGOOD stopped between the rails*fall*}
 
 test delay-known {detection delay with a known edge} -body {
     set figures [::tolrail::figures::delay [tables delay delay_known.dat 20e-6]]
@@ -50,6 +54,10 @@ test delay-known {detection delay with a known edge} -body {
 test crossing-interpolated {a crossing between samples is interpolated} -body {
     lindex [crossings {0 1 2 3} {0 0 2 2} 0.5 rise] 0
 } -result 1.25
+
+test crossing-touch {a sample on the level gives one crossing, not two} -body {
+    crossings {0 1 2} {1.0 0.5 0.0} 0.5 either
+} -result 1.0
 
 test crossing-moving-level {a crossing of a moving level} -body {
     crossings {0 1 2} {1.0 1.0 0.0} {0.5 0.5 0.5} fall
@@ -76,8 +84,8 @@ test polarity-fall-only {a falling search ignores rising edges} -body {
 } -result 0.5
 
 test trip-swapped {an inverted PGOOD gives no falling trip} -body {
-    ::tolrail::figures::trip [trip_tables trip_swapped.dat trip_rise.dat]
-} -returnCodes error -match glob -result {trip: PGOOD never went fall*}
+    ::tolrail::figures::trip [trip_tables trip_swapped.dat]
+} -returnCodes error -match glob -result {trip: PGOOD is not at its rail when the fall ramp starts*}
 
 test delay-swapped {a PGOOD that rises after the step is an error} -body {
     ::tolrail::figures::delay [tables delay delay_swapped.dat]
@@ -146,7 +154,7 @@ test read-truncated {a file cut inside a line fails} -body {
 } -returnCodes error -match glob -result {*fields, not 3 (cut or garbled file)}
 
 test read-short {a file cut at a line boundary fails against the run's end} -body {
-    case trip_short.dat 1.05
+    case trip_short.dat 268e-6
 } -returnCodes error -match glob -result {*short of the analysis' end*}
 
 test read-missing {a missing file fails} -body {

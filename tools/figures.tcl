@@ -20,6 +20,10 @@ namespace eval ::tolrail::figures {
     variable low_floor     0.050
     variable quiet_fraction 0.02
 
+    # trip bench
+    variable rail_fraction 0.10
+    variable settle_band   0.002
+
     # chain bench
     variable slot          100e-9
     variable pd_grace      50e-9
@@ -50,20 +54,79 @@ proc ::tolrail::figures::half {values} {
 # trip: fall_v, hyst_mv
 # ---------------------------------------------------------------------------
 
-# Two DC sweeps of VDD, down across the falling trip and then up across the
-# rising one, each starting where only one state exists. The trips are VDD
-# where PGOOD crosses half of VDD, falling in the first sweep and rising in
-# the second.
+# One transient: VDD rises from 0 V to its highest level, holds, falls slowly
+# to its lowest level and rises slowly again. The falling trip is VDD where
+# PGOOD crosses half of VDD downwards on the falling ramp, the rising trip
+# where it crosses upwards on the final ramp. Each ramp must start with
+# PGOOD at one rail, cross once, and reach the other rail within
+# settle_band of VDD after the crossing; a PGOOD that stops between the
+# rails (the tap-select loop's middle state) gives no trip.
 proc ::tolrail::figures::trip {tables} {
-    foreach {name direction} {trip_fall fall trip_rise rise} {
-        set table [table_of $tables $name]
-        set vdd [column $table v(vdd)]
-        set pgood [column $table v(pgood)]
-        set found [crossings $vdd $pgood [half $vdd] $direction]
-        if {[llength $found] == 0} {
-            error "trip: PGOOD never went $direction in the sweep of $name"
+    variable rail_fraction
+    variable settle_band
+    set table [table_of $tables trip]
+    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
+
+    set peak [lindex [lsort -real $vdd] end]
+    set fall_start {}
+    set low_index {}
+    set low_value Inf
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set supply [lindex $vdd $index]
+        if {$supply == $peak} {
+            set fall_start $index
+        } elseif {$fall_start ne {} && $supply < $low_value} {
+            set low_value $supply
+            set low_index $index
         }
-        set trip($direction) [lindex $found 0]
+    }
+    if {$low_index eq {} || $low_value >= $peak} {
+        error "trip: VDD never falls after reaching its highest level"
+    }
+    if {[lindex $vdd end] <= $low_value} {
+        error "trip: VDD never rises after its falling ramp"
+    }
+
+    set ramps [list fall $fall_start $low_index rise $low_index [expr {[llength $times] - 1}]]
+    foreach {direction first last} $ramps {
+        set ramp_times [lrange $times $first $last]
+        set ramp_vdd [lrange $vdd $first $last]
+        set ramp_pgood [lrange $pgood $first $last]
+        set start_share [expr {[lindex $ramp_pgood 0] / [lindex $ramp_vdd 0]}]
+        set from_rail [expr {$direction eq "fall" ? $start_share >= 1.0 - $rail_fraction
+                                                    : $start_share <= $rail_fraction}]
+        if {!$from_rail} {
+            error "trip: PGOOD is not at its rail when the $direction ramp starts\
+                ([format %.3f $start_share] of VDD)"
+        }
+        set found [crossings $ramp_times $ramp_pgood [half $ramp_vdd] $direction]
+        if {[llength $found] == 0} {
+            error "trip: PGOOD never went $direction on the $direction ramp"
+        }
+        if {[llength [crossings $ramp_times $ramp_pgood [half $ramp_vdd] either]] != 1} {
+            error "trip: PGOOD crossed half of VDD more than once on the $direction ramp"
+        }
+        set when [lindex $found 0]
+        set trip($direction) [value_at $ramp_times $ramp_vdd $when]
+        set settled 0
+        foreach supply $ramp_vdd value $ramp_pgood time $ramp_times {
+            if {$time <= $when} {
+                continue
+            }
+            if {abs($supply - $trip($direction)) > $settle_band} {
+                break
+            }
+            set share [expr {$value / $supply}]
+            if {($direction eq "fall" && $share <= $rail_fraction) ||
+                    ($direction eq "rise" && $share >= 1.0 - $rail_fraction)} {
+                set settled 1
+                break
+            }
+        }
+        if {!$settled} {
+            error "trip: PGOOD stopped between the rails after crossing on the $direction\
+                ramp (middle state of the tap-select loop)"
+        }
     }
     return [dict create fall_v $trip(fall) rise_v $trip(rise) \
         hyst_mv [expr {1000.0 * ($trip(rise) - $trip(fall))}]]

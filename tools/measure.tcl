@@ -105,20 +105,20 @@ proc ::tolrail::measure::crossings {times values level direction} {
     } elseif {[llength $level] != $length} {
         error "measure: a moving level needs one value a time"
     }
+    # A sample exactly on the level counts as above it, so that a waveform
+    # that touches the level on its way through crosses once.
     set found {}
     set previous [expr {[lindex $values 0] - [lindex $level 0]}]
     for {set index 1} {$index < $length} {incr index} {
         set current [expr {[lindex $values $index] - [lindex $level $index]}]
         set rising [expr {$previous < 0 && $current >= 0}]
-        set falling [expr {$previous > 0 && $current <= 0}]
+        set falling [expr {$previous >= 0 && $current < 0}]
         if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
             set t0 [lindex $times [expr {$index - 1}]]
             set t1 [lindex $times $index]
             lappend found [expr {$t0 + ($t1 - $t0) * $previous / ($previous - $current)}]
         }
-        if {$current != 0} {
-            set previous $current
-        }
+        set previous $current
     }
     return $found
 }

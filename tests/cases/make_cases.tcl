@@ -50,35 +50,49 @@ proc sample_times {stop step points} {
 # Trip: known falling trip 1.0800 V and rising trip 1.1120 V
 # ---------------------------------------------------------------------------
 
-# Two DC sweeps in 0.25 mV steps, down from 1.13 V and up from 1.05 V.
-# PGOOD moves from VDD to 0 over 1 mV centred on the trip, so that it
-# crosses half of VDD exactly there.
-proc sweep {from to step} {
-    set points {}
-    set count [expr {int(round(abs($to - $from) / $step))}]
-    set sign [expr {$to > $from ? 1 : -1}]
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend points [expr {$from + $sign * $index * $step}]
+# The trip bench's supply: up to 1.14 V in 10 us, hold, then 0.3 mV/us down
+# from 1.098 V to 1.062 V and up from 1.096 V to 1.132 V. PGOOD moves from
+# VDD to 0 over 1 mV of VDD centred on each trip, so that it crosses half
+# of VDD exactly there.
+set trip_points {{0 0} {10e-6 1.14} {20e-6 1.14} {24e-6 1.098} {144e-6 1.062}
+                 {148e-6 1.096} {268e-6 1.132}}
+
+proc share_at {vdd trip} {
+    return [expr {min(1.0, max(0.0, 0.5 + ($vdd - $trip) / 0.001))}]
+}
+
+# middle: the share PGOOD stops at after the falling trip, or {} for none
+proc trip_rows {middle} {
+    global trip_points
+    set rows {}
+    foreach time [sample_times 268e-6 2e-7 $trip_points] {
+        set vdd [pwl $trip_points $time]
+        if {$time < 10e-6} {
+            set share 0.0
+        } elseif {$time <= 144e-6} {
+            set share [share_at $vdd 1.0800]
+            if {$middle ne {}} {
+                set share [expr {max($share, $middle)}]
+            }
+        } else {
+            set share [share_at $vdd 1.1120]
+        }
+        lappend rows [list $time $vdd [expr {$share * $vdd}]]
     }
-    return $points
+    return $rows
 }
 
-proc pgood_at {vdd trip} {
-    set share [expr {min(1.0, max(0.0, 0.5 + ($vdd - $trip) / 0.001))}]
-    return [expr {$share * $vdd}]
-}
+set trip_rows [trip_rows {}]
+write_table trip.dat {time v(vdd) v(pgood)} $trip_rows
 
-set fall_rows [lmap vdd [sweep 1.13 1.05 0.00025] {list $vdd $vdd [pgood_at $vdd 1.0800]}]
-set rise_rows [lmap vdd [sweep 1.05 1.14 0.00025] {list $vdd $vdd [pgood_at $vdd 1.1120]}]
-write_table trip_fall.dat {v-sweep v(vdd) v(pgood)} $fall_rows
-write_table trip_rise.dat {v-sweep v(vdd) v(pgood)} $rise_rows
+# PGOOD inverted, and PGOOD held just under half of VDD after the falling
+# trip, as on the tap-select loop's middle solution.
+write_table trip_swapped.dat {time v(vdd) v(pgood)} \
+    [lmap row $trip_rows {lassign $row time vdd pgood; list $time $vdd [expr {$vdd - $pgood}]}]
+write_table trip_middle.dat {time v(vdd) v(pgood)} [trip_rows 0.49]
 
-# The falling sweep with PGOOD inverted.
-write_table trip_swapped.dat {v-sweep v(vdd) v(pgood)} \
-    [lmap row $fall_rows {lassign $row sweep vdd pgood; list $sweep $vdd [expr {$vdd - $pgood}]}]
-
-# The falling sweep cut in the middle of a line, and cut at a line boundary.
-set channel [open [file join $folder trip_fall.dat] r]
+# The run cut in the middle of a line, and cut at a line boundary.
+set channel [open [file join $folder trip.dat] r]
 set text [read $channel]
 close $channel
 set cut [string first "\n" $text [expr {[string length $text] / 2}]]
