@@ -12,10 +12,13 @@ VLNGGEN     ?= vlnggen
 YOSYS       ?= yosys
 TCLSH       ?= tclsh
 SIGNOFF     ?= signoff
+MAGIC       ?= magic
+PYTHON      ?= $(or $(PYTHON_EXE),python3)
 
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # ---------------------------------------------------------------------------
 # Sources and outputs
@@ -32,13 +35,17 @@ COSIM_LIB   := $(COSIM_DIR)/tolrail_logic_cosim.so
 LOGIC_JSON  := $(LOGIC_DIR)/tolrail_logic.json
 LOGIC_NET   := $(LOGIC_DIR)/tolrail_logic.spice
 
+LAYOUT_DIR  := $(BUILD)/layout
+LAYOUT_SRC  := $(wildcard layout/tolrail_*.tcl) layout/gds_layers.py
+CORE_GDS    := $(LAYOUT_DIR)/tolrail_core.gds
+
 # Stops the recipe when a tool is not on PATH
 require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2; exit 1; }
 
 .DELETE_ON_ERROR:
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic sim test unit signoff clean
+.PHONY: all cosim logic layout extract rules sim test unit signoff clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -76,6 +83,30 @@ $(LOGIC_NET): $(LOGIC_JSON) flow/spice_netlist.tcl $(CELLS_SPICE)
 	$(TCLSH) flow/spice_netlist.tcl tolrail_logic $(LOGIC_JSON) $(CELLS_SPICE) $@
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+# Magic writes the core and each block, then the rhigh layers that it
+# leaves out are added to the core's GDS
+$(CORE_GDS): $(LAYOUT_SRC)
+	$(call require,$(MAGIC))
+	mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		layout/tolrail_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 < /dev/null
+	@test -f $(LAYOUT_DIR)/tolrail_core_magic.gds || { tail -n 20 $(LAYOUT_DIR)/magic.log >&2; \
+		echo "error: Magic wrote no GDS, see $(LAYOUT_DIR)/magic.log" >&2; exit 1; }
+	$(PYTHON) layout/gds_layers.py $(LAYOUT_DIR)/tolrail_core_magic.gds $@
+
+extract: $(CORE_GDS)
+	$(call require,$(SIGNOFF))
+	$(SIGNOFF) extract signoff/tolrail_core.toml tolrail_core
+
+rules: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS) tolrail_core
+
+# ---------------------------------------------------------------------------
 # Simulation and tests
 # ---------------------------------------------------------------------------
 
@@ -87,17 +118,18 @@ sim: all
 unit:
 	$(call require,$(TCLSH))
 	$(TCLSH) tests/all.tcl
+	$(PYTHON) tests/rules_test.py
 
 # Every configuration, whole; a failed one stops make after all have run
-signoff: all
+signoff: all layout
 	$(call require,$(SIGNOFF))
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit rules signoff
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)

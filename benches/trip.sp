@@ -9,9 +9,14 @@ tolrail trip bench
 * Supply ramp
 * ---------------------------------------------------------------------------
 
-* The core powers up from 0 V, so no operating point of the tap-select
-* loop is solved, then VDD crosses each window slowly: down through the
-* falling trip, and up through the rising one.
+* The core powers up from 0 V (uic), so no operating point of the
+* tap-select loop is solved, then VDD crosses each window slowly: down
+* through the falling trip, and up through the rising one.
+*
+* Ramp lag: at slow the trips moved by 2.0 mV (falling) and 2.4 mV
+* (rising) for each mV/us of ramp rate, measured at 0.125 to 1 mV/us, so
+* 0.3 mV/us reads the falling trip 0.6 mV low and the rising trip 0.7 mV
+* high. Typical and fast lag less.
 .param rate      = 0.3
 .param fall_top  = 1.098
 .param fall_end  = 1.062

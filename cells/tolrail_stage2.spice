@@ -87,10 +87,11 @@ XMD    nb    nb    VSS   VSS  sg13_lv_nmos  w=2u    l=2u
 * ---------------------------------------------------------------------------
 
 * 2.7 MOhm in nine units into the smallest MIM cap and the sink gates,
-X
-* for OUT1 to settle before the sink turns on when the bias starts. It is
-* kept under 1 us because only the copy current charges this node, so at
-* slow a larger cap delays COMP at wake beyond 3 us after PD falls.
+* 0.11 pF in all: 0.35 us at typical and 0.5 us at slow with the diode's
+* 1/gm, long enough for OUT1 to settle before the sink turns on when the
+* bias starts. It is kept under 1 us because only the copy current charges
+* this node, so at slow a larger cap delays COMP at wake beyond 3 us after
+* PD falls.
 XRC1   nb    sf1   VSS       rhigh          w=0.5u  l=100u
 XRC2   sf1   sf2   VSS       rhigh          w=0.5u  l=100u
 XRC3   sf2   sf3   VSS       rhigh          w=0.5u  l=100u
