@@ -113,17 +113,48 @@ corners), and the wake bench gives 6.25 us at slow.
 2.9 PGOOD of an unpowered macro at -40 C
 ----------------------------------------
 
-The chain bench at slow counts 74 errors, all in the first 7.4 us of the
-supply ramp, where VDD is below 0.45 V and PGOOD sits at 0.11 to 0.15 V
-against the bench's floor of 50 mV; typical and fast count none. The
-receiver of PGOOD is powered from the chip side, and its gate leakage
-lifts the PGOOD node while no device of the macro conducts. A DC run of the
-core at slow with VDD at 0 V gave PGOOD 0.106 V with the receiver's supply
-at 1.08 V and 2.4 uV with it at 0 V. A sixteen times wider PGOOD pull-down
-lowered it only to 0.103 V, because at -40 C its leakage at zero gate
-voltage is far below the receiver's gate current. The level is a valid
-low for the receiver, but the chain's rule is not met, so the function row
-at slow stays open.
+The chain bench at slow counted 74 errors, all in the first 7.4 us of the
+supply ramp, where VDD is below 0.45 V and PGOOD sat at 0.11 to 0.15 V
+against the bench's floor of 50 mV; typical and fast counted none. The
+receiver of PGOOD is powered from the chip side, and its gate current
+(2.6 pA at ss -40 C with PGOOD near 0 V, from a DC run of the kit inverter)
+lifted the PGOOD node while no device of the macro conducted. A sixteen
+times wider PGOOD pull-down lowered it only to 0.103 V, because at -40 C
+its leakage at zero gate voltage is far below that gate current.
+
+A passive pull-down now conducts with VDD at 0 V: six rhigh units of
+0.5 um by 90 um in series from PGOOD to VSS, about 1.5 MOhm at typical and
+2.3 MOhm at wcs and -40 C, which hold the receiver's gate current to a few
+microvolts. It draws about 0.8 uA while PGOOD is high and nothing in
+power-down, where PGOOD is low.
+
+2.10 Divergence in the stage-2 pull-up stack
+--------------------------------------------
+
+The pull-up that held OUT2 high with the bias stopped was 60 PMOS of
+10 um in series, and its inner nodes sat next to OUT2, which swings at
+every trip. In the transient trip bench, 11 of 100 slow mismatch runs
+stopped with "timestep too small" at the Schmitt switch; on the failing
+sample, the same deck with the stack removed ran to its end. The stack is
+replaced by one PMOS of 0.15 um by 1 um gated by a run flag of the bias
+block: an inverter on the start-up sense node, whose output (RUN) is low
+while the loop is stopped and high once it runs or in power-down. The
+pull-up is therefore strong while the bias is missing and off in normal
+operation, where it no longer takes a share of the sink or moves the
+offset. The ramp bench at slow (50 samples) and the startup and headroom
+benches at slow still meet their rows with it. Removing the stack lowered
+the failures of that run to 7 of 100 but did not end them (section 4.7).
+
+2.11 Kickback into the shared reference
+---------------------------------------
+
+VREF reaches the gates of the pair and the replica (about 0.1 pF) through
+the chip reference's 10 kOhm. Each tap switch and Schmitt edge kicks it
+through the pair's tail: 0.41 mV at the falling trip at typical. Every
+regulator's monitor shares that reference, so one macro's trip would
+disturb the others. A MIM capacitor of 20 um by 20 um (about 0.6 pF) at
+the core's VREF pin cut the kick to 0.07 mV in the same run, and the pin
+settles in 6 ns.
 
 3. Schmitt trigger
 ==================
@@ -249,6 +280,62 @@ The falling_trip_mismatch row therefore stays open. A trip run takes 5 to
 18 s on a loaded machine (typical 9.8 s, fast 4.9 s, slow 18.3 s, each run
 alone while a sign-off run used five cores), against the review's aim of
 5 s.
+
+4.6 Trip bench on a transient from 0 V
+--------------------------------------
+
+The trip bench now measures both trips on one transient. The core powers
+up from 0 V with uic, so no operating point of the tap-select loop is
+solved, holds at 1.14 V, and VDD then falls at 0.3 mV/us from 1.098 V to
+1.062 V and rises at the same rate from 1.096 V to 1.132 V. A trip is read
+only if PGOOD starts the ramp at its rail, crosses half of VDD once and
+reaches the other rail within 2 mV of VDD after the crossing, so a PGOOD
+that stops between the rails (the middle solution) gives no figure; a
+tcltest case holds PGOOD at 0.49 of VDD after the falling trip and must
+fail.
+
+The ramp lag was measured at slow on the nominal sample with rates of
+0.125, 0.25, 0.5 and 1 mV/us: the falling trip read 1.07799, 1.07768,
+1.07713 and 1.07628 V, about 2.0 mV lower for each mV/us, and the rising
+trip about 2.4 mV higher for each mV/us. At 0.3 mV/us the lag is 0.6 mV
+falling and 0.7 mV rising, under the 1 mV of the error budget. A run
+takes 4 to 9 s on one core, depending on the corner and the load of the
+machine.
+
+4.7 Newton divergence at the Schmitt switch
+-------------------------------------------
+
+In the transient trip bench, and in the chain bench at ff and -40 C just
+after the dip to 1.0 V, ngspice stopped with "timestep too small" with
+trouble at node vref. Saved waveforms up to the failure showed the
+Schmitt trigger starting to regenerate each time (COMP leaving its rail,
+node N falling), while vref itself had not moved. vref is the first free
+node in the matrix, so ngspice names it once the Newton solution has
+turned to NaN everywhere (section 4.2); the resistor models then warn of
+voltages beyond their vmax. The failures did not depend on rshunt (with
+and without it the chain stopped at 36.37 us), and a step limit of 100 ns,
+trapezoidal integration or removing the stage-2 pull-up stack each cured
+one failing sample without curing the next: with gear and a 100 ns limit
+2 of 100 slow mismatch runs failed, with trapezoidal integration 1 of 100.
+
+The inner nodes N and P of the Schmitt trigger carry only their junction
+and overlap capacitance in the schematic, well under 1 fF, while the
+drawn block puts about 1.7 fF of wiring on each (its extraction). With
+2 fF added on N and P in scratch copies, the three failing slow mismatch
+samples and the chain at ff and -40 C ran to their ends. The fix is
+therefore the drawn core itself, whose extraction carries that wiring,
+and the rows that run the whole core are now judged on it.
+
+4.8 A crossing counted twice
+----------------------------
+
+The crossing search in the measurement package counted a sample lying
+exactly on the level as a crossing and then counted the next sample on
+the far side again, because it skipped the zero when it kept the last
+sign. The synthetic trip ramp, whose PGOOD passes half of VDD on a sample,
+showed it as two falling crossings. A sample on the level now counts as
+above it, and a test holds a waveform that touches the level to one
+crossing.
 
 5. Benches
 ==========
