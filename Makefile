@@ -45,7 +45,7 @@ require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2
 .DELETE_ON_ERROR:
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout extract rules sim test unit signoff clean
+.PHONY: all cosim logic layout extract rules sim test unit signoff crossings clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -129,6 +129,29 @@ signoff: all layout
 	done; exit $$status
 
 test: unit rules signoff
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+
+# Each bench runs its corners one after another, because signoff sim keeps
+# one run folder a bench; the benches run side by side under make -j.
+CROSS_DIR     := $(BUILD)/crossings
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low ff_wcs ss_bcs
+CROSS_BENCHES := startup schmitt headroom chatter trip delay wake supply
+
+crossings: $(addprefix $(CROSS_DIR)/,$(addsuffix .log,$(CROSS_BENCHES) chain))
+	$(TCLSH) tools/crossings.tcl $(CROSS_DIR) "$$(git describe --always --dirty)" > doc/crossings.rst
+
+$(CROSS_DIR)/chain.log: CROSS_CORNERS := ss_hot ff_cold
+$(CROSS_DIR)/%.log: all layout
+	mkdir -p $(CROSS_DIR)
+	rm -f $@.part
+	for corner in $(CROSS_CORNERS); do \
+		echo "== $* $$corner" >> $@.part; \
+		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1; \
+	done
+	mv $@.part $@
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:

@@ -33,22 +33,4 @@ XAON     VDD VSS PD DONE COMP PDB VDDL PGOOD    tolrail_always_on
 * see one another's trips.
 XCREF    VREF VSS                               cap_cmim w=20u l=20u
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-* Lengths from the floor plan: divider and pair side by side, bias and
-* stage 2 beside the pair, the always-on block at the pin edge. About
-* 0.1 fF/um for Metal1 and Metal2 at minimum width.
-XCVTAP  VTAP  VSS cparasitic c=10f
-XCVREF  VREF  VSS cparasitic c=15f
-XCVBN   VBN   VSS cparasitic c=10f
-XCOUT1  OUT1  VSS cparasitic c=5f
-XCOUT2  OUT2  VSS cparasitic c=5f
-XCCOMP  COMP  VSS cparasitic c=10f
-XCPDB   PDB   VSS cparasitic c=20f
-XCPD    PD    VSS cparasitic c=20f
-XCPGOOD PGOOD VSS cparasitic c=15f
-XCDONE  DONE  VSS cparasitic c=5f
-
 .ends tolrail_core
