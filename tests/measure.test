@@ -51,6 +51,16 @@ test delay-known {detection delay with a known edge} -body {
     near [dict get $figures detect_us] 1.2 0.01
 } -result 1
 
+test startup-known {reference settling after PD and after the ramp} -body {
+    set figures [::tolrail::figures::startup [tables startup startup_known.dat 30e-6]]
+    list [near [dict get $figures pd_us] 0.44 0.02] [near [dict get $figures ramp_us] 0.18 0.02]
+} -result {1 1}
+
+test startup-dead {a reference that never starts misses, not settles at once} -body {
+    set figures [::tolrail::figures::startup [tables startup startup_dead.dat 30e-6]]
+    list [near [dict get $figures pd_us] 25.0 0.01] [expr {[dict get $figures ramp_us] > 3.0}]
+} -result {1 1}
+
 test crossing-interpolated {a crossing between samples is interpolated} -body {
     lindex [crossings {0 1 2 3} {0 0 2 2} 0.5 rise] 0
 } -result 1.25

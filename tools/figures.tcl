@@ -20,6 +20,9 @@ namespace eval ::tolrail::figures {
     variable low_floor     0.050
     variable quiet_fraction 0.02
 
+    # startup bench, a twentieth of the reference at its lowest corner
+    variable bias_floor    10e-9
+
     # trip bench
     variable rail_fraction 0.10
     variable settle_band   0.002
@@ -267,8 +270,12 @@ proc ::tolrail::figures::headroom {tables} {
 
 # The reference current is settled when it stays within 10 percent of its
 # value at the end of the run. pd_us counts from PD falling through half of
-# its supply, ramp_us from the ramped supply passing 1.0 V.
+# its supply, ramp_us from the ramped supply passing 1.0 V. A reference that
+# ends below bias_floor never started: its figure is then the whole time
+# from that start to the end of the run, a lower bound that misses the row,
+# because a band around a dead current would read as settled at once.
 proc ::tolrail::figures::startup {tables} {
+    variable bias_floor
     set table [table_of $tables startup]
     lassign [signals $table v(vdd_pd) v(pd_pd) iref_pd v(vdd_ramp) iref_ramp] \
         times vdd_pd pd iref_pd vdd_ramp iref_ramp
@@ -280,9 +287,16 @@ proc ::tolrail::figures::startup {tables} {
     if {$one_volt eq {}} {
         error "startup: the ramped supply never reaches 1.0 V"
     }
-    return [dict create \
-        pd_us [expr {1e6 * [settle_time $times $iref_pd $release 0.1]}] \
-        ramp_us [expr {1e6 * [settle_time $times $iref_ramp $one_volt 0.1]}]]
+    set figures {}
+    foreach {name current start} [list pd_us $iref_pd $release ramp_us $iref_ramp $one_volt] {
+        if {abs([lindex $current end]) < $bias_floor} {
+            set seconds [expr {[lindex $times end] - $start}]
+        } else {
+            set seconds [settle_time $times $current $start 0.1]
+        }
+        dict set figures $name [expr {1e6 * $seconds}]
+    }
+    return $figures
 }
 
 # ---------------------------------------------------------------------------

@@ -157,3 +157,27 @@ foreach {name stuck} {chain_clean.dat 0 chain_stuck.dat 1} {
     }
     write_table $name {time v(vdd) v(pd) v(pgood)} $rows
 }
+
+# ---------------------------------------------------------------------------
+# Startup: PD falls at 5 us and the reference settles 0.5 us later; the
+# ramped supply passes 1.0 V at 17.67 us and its reference settles 0.2 us
+# later. In the dead case neither reference starts.
+# ---------------------------------------------------------------------------
+
+set pd_points {{0 1.2} {5e-6 1.2} {5.001e-6 0} {30e-6 0}}
+set ramp_points {{0 0} {1e-6 0} {21e-6 1.2} {30e-6 1.2}}
+set one_volt [expr {1e-6 + 20e-6 / 1.2}]
+foreach {name live} {startup_known.dat 1 startup_dead.dat 0} {
+    set pd_current [list {0 0.3e-9} {5.001e-6 0.3e-9}]
+    set ramp_current [list {0 0.3e-9} [list $one_volt 0.3e-9]]
+    if {$live} {
+        set pd_current [list {0 0.3e-9} {5.001e-6 0.3e-9} {5.4e-6 0.2e-6} {5.501e-6 0.25e-6} {30e-6 0.25e-6}]
+        set ramp_current [list {0 0.3e-9} [list $one_volt 0.1e-6] [list [expr {$one_volt + 0.2e-6}] 0.25e-6] {30e-6 0.25e-6}]
+    }
+    set rows {}
+    foreach time [sample_times 30e-6 1e-8 [concat $pd_points $ramp_points $pd_current $ramp_current]] {
+        lappend rows [list $time 1.2 [pwl $pd_points $time] [pwl $pd_current $time] \
+            [pwl $ramp_points $time] [pwl $ramp_current $time]]
+    }
+    write_table $name {time v(vdd_pd) v(pd_pd) iref_pd v(vdd_ramp) iref_ramp} $rows
+}
