@@ -154,20 +154,23 @@ proc draw_tolrail_stage2 {} {
     set t_vbn     2.9
     set t_rc      7.0
     set t_nb      7.8
-    set t_sg      8.6
-    set t_foot    9.4
+    set t_foot    8.6
+    set t_sg      9.4
     set t_ra      13.4
     set t_vref    14.2
     set t_foots   15.0
     set t_sgs     19.0
-    set t_out2    19.8
-    set t_rap     20.6
-    set t_nbp     21.4
-    set t_rcp     22.2
+    set t_out2    20.2
+    set t_rap     21.0
+    set t_nbp     21.8
+    set t_rcp     22.6
     set t_out2p   25.6
     set t_out1    30.2
-    set t_run     31.0
-    set t_pdbp    31.8
+
+    # RUN and the PMOS branch of PDB pass above the VDD rail, away from
+    # OUT1, because both switch at wake.
+    set t_run     34.0
+    set t_pdbp    34.8
 
     # Unit rows: dummy, four units, dummy
     for {set column 0} {$column < 6} {incr column} {
@@ -191,8 +194,8 @@ proc draw_tolrail_stage2 {} {
     set r_ra      30.2
     set r_rc      30.8
     set r_nb      31.4
-    set r_sg      32.0
-    set r_foot    32.6
+    set r_foot    32.0
+    set r_sg      32.6
 
     # Filter units share their guard rings at this pitch. The lower ring
     # edge lies in the VSS rail.
@@ -214,7 +217,7 @@ proc draw_tolrail_stage2 {} {
     set x_cup     24.0
     set y_cup     38.5
     set x_cc      $xr(7)
-    set y_cc      14.0
+    set y_cc      15.0
 
     # -----------------------------------------------------------------------
     # Rails and ties
