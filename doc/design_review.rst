@@ -103,3 +103,65 @@ severity is that of the unfixed case.
        a copy without the detector's two pull-downs: PGOOD stayed at 0.300 V,
        equal to VDD, for the whole 10 us. With them PGOOD was below 0.1 mV
        from 1 us after the fall.
+
+2. Findings on the first whole chain
+====================================
+
+The netlists, benches and full sign-off run of the first whole chain were
+read against the specification, and the benches were run again at other
+points of the specification's ranges. Each failing case is listed below
+with the fix that the design now carries and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Chain bench at slow, -40 C. With VDD below 0.45 V no device of the
+       macro conducts, and the powered receiver's gate current holds PGOOD
+       at 0.11 to 0.15 V against the bench's rule of 10 percent of VDD or
+       50 mV. 74 errors at slow.
+     - Six rhigh units in series from PGOOD to VSS (about 1.5 MOhm at
+       typical), which conduct with VDD at 0 V. They cost about 0.8 uA while
+       PGOOD is high. The bench's rule is unchanged.
+     - function row at slow (chain bench).
+   * - D2
+     - high
+     - Trip bench by DC sweeps of the bistable tap-select loop. 12 of 300
+       mismatch runs gave no value, five on the loop's middle solution.
+     - Both trips are read on one transient that powers the core up from
+       0 V and ramps at 0.3 mV/us across each window (lag 0.6 mV falling and
+       0.7 mV rising at slow). A ramp whose PGOOD stops between the rails
+       gives no trip. The stage-2 pull-up stack of 60 PMOS is replaced by one
+       PMOS gated by a run flag of the bias.
+     - falling_trip_mismatch (300 runs); tcltest case trip-middle.
+   * - D3
+     - high
+     - Chain bench at ff, -40 C stops with "timestep too small" at 36.4 us,
+       trouble at node vref.
+     - The solution turned to NaN as the Schmitt trigger began to
+       regenerate; vref is only the first free node that ngspice names. The
+       trigger's inner nodes carried no wiring capacitance in the
+       schematic. The rows that run the whole core now run its extraction,
+       which carries about 1.7 fF on each. A 0.6 pF MIM at the VREF pin
+       also cuts the kick into the shared reference from 0.41 to 0.07 mV.
+     - Chain bench at ff, -40 C on the extracted core (crossings table).
+   * - D4
+     - medium
+     - Wake-up at slow: 6.25 us of 7.0 us on the schematic, and extraction
+       adds capacitance on the wake path.
+     - Keep at least 0.5 us of margin at slow on the extracted core.
+     - wake_up at slow, extracted core.
+   * - D5
+     - low
+     - The measurement package exported a worst-of-corners procedure that
+       no bench or figure used.
+     - It now picks the least and greatest corner in the corner table of
+       a sign-off run (tools/results.tcl), which the README's table uses.
+     - tcltest cases results-extremes-forward and results-extremes-reverse.
