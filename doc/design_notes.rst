@@ -365,3 +365,71 @@ The first wake measurement ended its window at the valid edge's 10 percent
 crossing, so the foot of the edge itself read as early PGOOD (0.059 of VDD
 at typical, with no glitch present). The window now ends at the last
 sample within 2 percent of VDD, and a clean-edge case guards it.
+
+6. Layout
+=========
+
+6.1 Magic's GDS of rhigh
+------------------------
+
+Magic writes rhigh without EXTBlock and nSD, and its GDS holds nothing
+else that tells rhigh from rppd. Without the two layers LVS found no
+rhigh at all while DRC passed, because the deck then saw no resistor to
+check. layout/gds_layers.py adds both over every cell whose name starts
+with the generator's rhigh prefix (EXTBlock alone over rppd), 0.18 um
+beyond the body and its heads as the kit's PCell draws them, so the core
+must keep the generator's device cells as cells.
+
+6.2 Generator vias and small contacts
+-------------------------------------
+
+The FET generator's own vias fail M2.b and M2.d on short devices, so
+every block turns them off and draws its own via stacks. The contacts
+left alone then fail the 0.09 um2 Metal1 minimum area (M1.d), and on
+0.13 um devices drain, gate and source lie only 0.255 um apart: pads are
+widened or moved out on Metal1 bridges before the drop to Metal2. On the
+long narrow devices (0.15 um by 8 to 10 um) the source and drain pads sit
+0.11 um from the gate contact strips, so straps leave the devices away
+from them.
+
+6.3 Placement by bounding box
+-----------------------------
+
+magic::gencell places a device's bounding-box corner at the box, not its
+origin, and needs a box in batch mode. Each device cell is generated once
+and its copies are placed with getcell at a set box corner, which puts
+the cell origin exactly there. Resistors are placed by their centre,
+because the rhigh cell's outline includes a well layer 0.31 um beyond its
+guard ring.
+
+6.4 MIM top plates
+------------------
+
+The generator's TopMetal1 lies inside the Metal5 bottom plate, so no
+TopVia1 can land under it. Each top plate leaves on a TopMetal1 tab to a
+Metal5 island at least 0.3 um from the plate, with Via4 and Via3 stacked
+below; a lone stacked-via pad is 0.4 um square for the minimum area of
+Metal2 to Metal4.
+
+6.5 Coupling found in the extractions
+-------------------------------------
+
+In the first pair layout the INN track lay next to OUT1 (2.6 fF against
+0.4 fF on the INP side); a grounded Metal3 track between the input and
+output tracks cut it to 0.96 fF, against 0.80 fF on the INP side. In the
+bias, PD beside VBN coupled 3.2 fF until the tracks were reordered
+(0.48 fF). In stage 2, RUN beside OUT1 coupled 1.1 fF and nb beside sg
+2.6 fF; moving RUN above the VDD rail and swapping the sg and foot tracks
+gave 0.15 fF and 0.31 fF.
+
+6.6 Core floorplan
+------------------
+
+Stage 2, with its nine 100 um filter units upright, is 48.5 um by
+102.4 um and would have made the core about 164 um tall beside the pair.
+It is placed turned about its diagonal, which puts the filter along the
+top and every input pin on the edge that faces the routing channel. Two
+Metal1 errors came from a VSS strap ending 0.16 um from the divider's
+dummy resistor heads, and two Via1 errors from doubled VSS vias on the
+Schmitt trigger's 1 um strap; both were moved.
+
