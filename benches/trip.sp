@@ -16,7 +16,9 @@ tolrail trip bench
 * Ramp lag: at slow the trips moved by 2.0 mV (falling) and 2.4 mV
 * (rising) for each mV/us of ramp rate, measured at 0.125 to 1 mV/us, so
 * 0.3 mV/us reads the falling trip 0.6 mV low and the rising trip 0.7 mV
-* high. Typical and fast lag less.
+* high. Halving the rate on the extracted core moved the trips by 0.21 and
+* 0.23 mV at typical and by 0.14 and 0.13 mV at fast, a lag of 0.4 mV and
+* 0.3 mV.
 .param rate      = 0.3
 .param fall_top  = 1.098
 .param fall_end  = 1.062

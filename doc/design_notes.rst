@@ -337,6 +337,40 @@ showed it as two falling crossings. A sample on the level now counts as
 above it, and a test holds a waveform that touches the level to one
 crossing.
 
+4.9 Trip mismatch runs that stop short
+--------------------------------------
+
+The falling_trip_mismatch row needs a value from each of its 300 runs.
+Three attempts are recorded, each with the share of runs that gave none:
+
+1. DC sweeps down and up (the first bench, section 4.5): 12 of 300, five
+   on the tap-select loop's middle solution and seven in ngspice's
+   transient fallback.
+2. The transient bench of section 4.6 on the schematic core, 100 slow
+   samples: 11 of 100 with gear integration and a 250 ns step limit, 7 of
+   100 once the stage-2 pull-up stack was gone (section 2.10), 2 of 100
+   with a 100 ns limit, and 1 of 100 with trapezoidal integration and the
+   100 ns limit.
+3. The same bench (trapezoidal, 100 ns) on the extracted core, in a full
+   sign-off run: 9 of 300 (3 at typical, 4 at slow, 2 at fast), each with
+   "timestep too small" at a Schmitt edge or, once, on the power-up ramp.
+   The extraction's wiring on the trigger's inner nodes did not end them.
+   Rerun by hand, the nine decks ran to their end with gear integration,
+   with a 50 ns limit and with the KLU solver, and one sample (typical 12)
+   gave the same falling trip within 0.01 mV in all three (1.07691 V) and
+   a rising trip within 0.04 mV. The circuit is therefore sound at those
+   points, and the failure is ngspice's Newton iteration turning to NaN
+   (section 4.7). Each of those settings failed other samples instead: KLU
+   failed 3 of the first 258 runs that it repeated, so no setting tried
+   ends every run.
+
+The 291 runs that ended give a falling trip of mean 1.07885 V and sigma
+2.36 mV at typical, 1.07702 V and 2.41 mV at slow, and 1.08131 V and
+2.21 mV at fast. Mean less and plus three sigma span 1.0698 V to
+1.0879 V over the three corners, inside the specification's 1.055 V to
+1.105 V, and every single run lies between 1.0688 V and 1.0862 V. The row
+stays open with these figures, because a run that gives no value fails it.
+
 5. Benches
 ==========
 

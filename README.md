@@ -9,62 +9,59 @@ sits behind its own supply header.
 
 ## 1. Block diagram
 
+The analog core (the box drawn with double lines) is laid out in Magic and
+simulated from its extraction. The blanking logic stays a netlist of kit
+standard cells.
+
 ```
- VDD ─┬─ header ─ divider (63 rhigh units) ─ tap select ─ VTAP
-      │                                                   │
- VREF ────────────────────────────── pair ─ OUT1 ─ stage 2 ─ OUT2 ─ Schmitt ─ COMP
-      │            bias ─ VBN ──────────┘                │                      │
-      │                                                                         │
- PD ──┴─ always-on: PD buffer, VDDL header and decap, collapse detector,        │
-         PGOOD = DONE and COMP and not PD ─────────────────────────────── PGOOD │
- CLK ─── logic on VDDL: synchroniser, 3-bit counter, clock gate ─ DONE ─────────┘
-         PGOOD drives the tap select (high picks the 35/63 tap)
+ ╔═ tolrail_core (drawn) ═══════════════════════════════════════════════════════╗
+ ║ VDD ─┬─ header ─ divider (63 rhigh units) ─ tap select ─ VTAP                ║
+ ║      │                                                   │                   ║
+ ║ VREF ┼─ 0.6 pF ───────────────────── pair ─ OUT1 ─ stage 2 ─ OUT2 ─ Schmitt ─╫─ COMP
+ ║      │    bias ─ VBN ─────────────────┘          │                           ║
+ ║      │      └─ RUN (loop stopped) ─ OUT2 pull-up ┘                           ║
+ ║ PD ──┴─ always-on: PD buffer, VDDL header and decap, collapse detector,      ║
+ ║         PGOOD = DONE and COMP and not PD, passive pull-down ─────────────────╫─ PGOOD
+ ╚═════════════════════════════════════════════════════════════════════════════╝
+   CLK ─── logic on VDDL: synchroniser, 3-bit counter, clock gate ─ DONE ─ core
+           PGOOD drives the tap select (high picks the 35/63 tap)
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one a file
-(`tolrail_divider.spice` is written by `cells/tolrail_divider.tcl`). The
-blanking logic is SystemVerilog in `rtl/`, run in ngspice as a Verilator
-model (d_cosim) or as a netlist of kit standard cells written by Yosys and
-`flow/spice_netlist.tcl`.
+(`tolrail_divider.spice` is written by `cells/tolrail_divider.tcl`). Each
+block has a Magic Tcl script in `layout/` that draws it from the kit's
+device generators, and `layout/tolrail_core.tcl` places and wires the six.
+The blanking logic is SystemVerilog in `rtl/`, run in ngspice as a
+Verilator model (d_cosim) or as a netlist of kit standard cells written by
+Yosys and `flow/spice_netlist.tcl`.
 
-## 2. Results at typical
+## 2. Results
 
-The table below holds the figures at the typical corner (tt, 1.2 V,
-27 C) from the full `signoff run signoff/tolrail.toml -j 5` of 25 December
-2026 on commit fec75d4, every block simulated from its schematic with
-estimated wire loads. Rows that the specification gives only at another
-corner show that corner. The Schmitt thresholds come from
-`signoff sim signoff/tolrail.toml schmitt --corner typ` on the same
-commit, as no row uses that bench.
+RESULTS_TABLE
 
-| row | figure | value | limit | corner |
-|-----|--------|-------|-------|--------|
-| falling_trip | trip.fall_v | 1.07975 V | 1.055 to 1.105 V | typ |
-| hysteresis | trip.hyst_mv | 32.5 mV | 20 to 45 mV | typ |
-| no_chatter | chatter.edges | 1 | exactly 1 | typ |
-| low_voltage_yield | ramp.schmitt_frac | 1.46e-5 of VDD (worst of 50 samples) | at most 0.10 | slow |
-| tail_saturation | headroom.tail_vds_mv | 274.7 mV | at least 80 mV | slow |
-| detection_delay | delay.detect_us | 0.343 us | at most 2.0 us | typ |
-| wake_up | wake.valid_us | 4.75 us | at most 7.0 us | typ |
-| wake_low | wake.early_frac | 0.0148 of VDD | at most 0.10 | typ |
-| bias_startup_pd | startup.pd_us | 0.221 us | at most 3.0 us | typ |
-| bias_startup_ramp | startup.ramp_us | 0.0005 us | at most 3.0 us | typ |
-| enabled_current | supply.enabled_ua | 2.04 uA | at most 8 uA | typ |
-| power_down_current | supply.pd_na | 54.3 nA | at most 100 nA | fast |
-| power_down_current_stretch | supply.pd_na | 12.1 nA | at most 20 nA | typ |
-| function_typical | chain.errors | 0 | 0 | typ |
-| Schmitt VH, VL | schmitt.vh_v, vl_v | 0.698 V, 0.398 V (hand 0.778 V, 0.328 V) | none | typ |
+## 3. Layout
 
-The same run met at slow and fast as well every row above that the
-specification gives at all three corners. The function row, which holds
-the chain at every corner, missed at slow (74 errors at a supply below
-0.45 V). The
-falling trip over 100 mismatch samples a corner, the model, the logic
-bench, the flow, the layout and the planted faults are not done. Each
-stands in `signoff/pending` with its best figure and reason, so the
-verdict is SIGNOFF OPEN.
+The core measures 314.5 um by 109.8 um (34,532 um2). The divider runs
+along the bottom as one row of 67 rhigh units: the units of the two tap
+sections are interleaved in a mirror pattern about the unit between the
+taps, which sits at the centre, so that both sections share one centroid,
+and two dummy units close each end. The bias, input pair and second stage
+stand in a row above a routing channel, with the Schmitt trigger in a
+corner of the second stage and the always-on block with its two 28 um MIM
+capacitors beside the divider. The input pair (D A B B A A B B A D) and
+its PMOS mirror (D A B B A D) are interdigitated with dummies, and the
+bias's eight-unit branch is placed common-centroid about its reference
+diode (D A A A A R A A A A D). Top-level wiring uses Metal4 and Metal5.
 
-## 3. Tools
+![Layout of the core](doc/tolrail_core_layout.png)
+
+The picture is written by `layout/render.py` from the core's GDS. The
+kit's KLayout deck finds no DRC error, LVS matches the schematic, and the
+project's own rule script (`layout/rules.py`) measures LU.b (farthest N+
+point 10.75 um from a substrate tie) and the wide-metal spacing of Metal1
+to Metal5 and TopMetal2 with no error.
+
+## 4. Tools
 
 The project needs these tools on the machine:
 
@@ -74,27 +71,33 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI | every bench |
 | Verilator, through `ngspice vlnggen` | d_cosim model of the logic |
 | Yosys with read_slang | synthesis of the logic to sg13g2_stdcell |
+| Magic 8.3 | layout of the core from the kit's device generators |
+| Python 3 with the `klayout` module | GDS layer step, own rule script, layout picture |
 | Tcl 8.6 with tcltest and tcllib | measurements, tests, netlist writer |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models and standard cells |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, standard cells, Magic technology |
 
 `signoff` is the project's sign-off. The last line of its report is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, with its reason.
+signoff runs the kit's KLayout DRC deck and Magic and netgen for LVS and
+extraction itself.
 
-## 4. Commands
+## 5. Commands
 
 ```
-make          # build the Verilator model and the kit-cell netlist of the logic
-make sim      # run the chain bench at typical and print its figures
-make test     # tcltest suite, then signoff run on every configuration
+make            # build the Verilator model and the kit-cell netlist of the logic
+make layout     # draw the core in Magic and write build/layout/tolrail_core.gds
+make extract    # signoff extract of the core (build/extracted/tolrail_core.spice)
+make rules      # own LU.b and wide-metal spacing measurement on the core's GDS
+make sim        # run the chain bench at typical and print its figures
+make test       # tcltest and rule-script tests, rules, then signoff run on every configuration
+make crossings  # outside CI: each block's shortest bench at the crossing corners
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-The last full run of `.ci/run`, on a clean clone of commit 6a9a5e6 with an
-empty HOME on this machine's 8 cores, took 1441 s (24 minutes) for
-`make test` and ended in SIGNOFF OPEN.
+CI_TIME
 
-## 5. Files
+## 6. Files
 
 The repository is laid out by the kind of source.
 
@@ -102,9 +105,10 @@ The repository is laid out by the kind of source.
 |--------|---------|
 | `cells/` | block subcircuits, the core and the macro netlists |
 | `rtl/` | blanking logic, clock gate and d_cosim wrapper |
-| `benches/` | ngspice decks, one for each bench |
-| `tools/` | Tcl measurement package and the post script of every bench |
-| `tests/` | tcltest files and their synthetic cases |
+| `benches/` | ngspice decks, one for each bench, and the crossings configuration |
+| `layout/` | Magic scripts of the blocks and the core, GDS layer step, rule script, renderer |
+| `tools/` | Tcl measurement package, post script, corner and crossings tables |
+| `tests/` | tcltest files, the rule-script tests, synthetic cases and planted faults |
 | `flow/` | Yosys synthesis and the kit-cell netlist writer |
-| `signoff/` | configuration, the specification's limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | configurations, the specification's limits and the pending list |
+| `doc/` | design review table, design notes, crossings table, layout picture |
