@@ -143,6 +143,11 @@ test wake-clean {the valid edge itself does not count as early PGOOD} -body {
     list [expr {[dict get $figures early_frac] <= 0.02}] [near [dict get $figures valid_us] 4.1 0.01]
 } -result {1 1}
 
+test wake-ramp {PD lagging during the supply ramp is no release} -body {
+    set figures [::tolrail::figures::wake [tables wake wake_ramp.dat]]
+    list [near [dict get $figures valid_us] 4.005 0.01] [expr {[dict get $figures early_frac] <= 0.02}]
+} -result {1 1}
+
 test chain-clean {a clean chain has no error} -body {
     dict get [::tolrail::figures::chain [tables chain chain_clean.dat]] errors
 } -result 0

@@ -19,6 +19,7 @@ namespace eval ::tolrail::figures {
     variable low_fraction  0.10
     variable low_floor     0.050
     variable quiet_fraction 0.02
+    variable level_fraction 0.98
 
     # startup bench, a twentieth of the reference at its lowest corner
     variable bias_floor    10e-9
@@ -51,6 +52,29 @@ proc ::tolrail::figures::signals {table args} {
 
 proc ::tolrail::figures::half {values} {
     return [lmap value $values {expr {0.5 * $value}}]
+}
+
+# PD's falling edge once VDD has reached its level. While VDD ramps up, the
+# PD buffer's output can lag below half of VDD for a moment, which is no
+# release.
+proc ::tolrail::figures::release {bench times vdd pd} {
+    variable level_fraction
+    set threshold [expr {$level_fraction * [lindex $vdd end]}]
+    set settled {}
+    foreach time $times supply $vdd {
+        if {$supply >= $threshold} {
+            set settled $time
+            break
+        }
+    }
+    if {$settled eq {}} {
+        error "$bench: VDD never reaches its level"
+    }
+    set release [first_crossing $times $pd [half $vdd] fall $settled]
+    if {$release eq {}} {
+        error "$bench: PD never falls with VDD at its level"
+    }
+    return $release
 }
 
 # ---------------------------------------------------------------------------
@@ -203,10 +227,7 @@ proc ::tolrail::figures::wake {tables} {
     set table [table_of $tables wake]
     lassign [signals $table v(vdd) v(pd) v(pgood)] times vdd pd pgood
     set middle [half $vdd]
-    set release [first_crossing $times $pd $middle fall]
-    if {$release eq {}} {
-        error "wake: PD never falls"
-    }
+    set release [release wake $times $vdd $pd]
     set valid [first_crossing $times $pgood $middle rise $release]
     if {$valid eq {}} {
         error "wake: PGOOD never rises after PD falls"
@@ -237,10 +258,7 @@ proc ::tolrail::figures::supply {tables} {
     set table [table_of $tables supply]
     lassign [signals $table v(vdd) v(pd) v(pgood) i(vdd)] times vdd pd pgood current
     set middle [half $vdd]
-    set release [first_crossing $times $pd $middle fall]
-    if {$release eq {}} {
-        error "supply: PD never falls"
-    }
+    set release [release supply $times $vdd $pd]
     set good [first_crossing $times $pgood $middle rise $release]
     if {$good eq {}} {
         error "supply: PGOOD never rises, so there is no enabled window"

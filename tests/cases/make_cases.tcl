@@ -181,3 +181,17 @@ foreach {name live} {startup_known.dat 1 startup_dead.dat 0} {
     }
     write_table $name {time v(vdd_pd) v(pd_pd) iref_pd v(vdd_ramp) iref_ramp} $rows
 }
+
+# ---------------------------------------------------------------------------
+# Wake on a supply ramp: VDD reaches 1.2 V at 2 us, PD lags below half of
+# VDD for the first 0.4 us, falls at 6 us, and PGOOD rises at 10 us
+# ---------------------------------------------------------------------------
+
+set vdd_points {{0 0} {2e-6 1.2} {14e-6 1.2}}
+set pd_points {{0 0} {0.4e-6 0} {0.6e-6 0.36} {2e-6 1.2} {6e-6 1.2} {6.001e-6 0} {14e-6 0}}
+set pgood_points {{0 0} {10e-6 0} {10.01e-6 1.2} {14e-6 1.2}}
+set rows {}
+foreach time [sample_times 14e-6 2e-8 [concat $vdd_points $pd_points $pgood_points]] {
+    lappend rows [list $time [pwl $vdd_points $time] [pwl $pd_points $time] [pwl $pgood_points $time]]
+}
+write_table wake_ramp.dat {time v(vdd) v(pd) v(pgood)} $rows
