@@ -135,7 +135,8 @@ test: unit rules signoff
 # ---------------------------------------------------------------------------
 
 # Each bench runs its corners one after another, because signoff sim keeps
-# one run folder a bench; the benches run side by side under make -j.
+# one run folder a bench; the benches run side by side under make -j. A
+# missed row makes signoff sim exit non-zero, which the log records.
 CROSS_DIR     := $(BUILD)/crossings
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ff_wcs ss_bcs
 CROSS_BENCHES := startup schmitt headroom chatter trip delay wake supply
@@ -149,7 +150,8 @@ $(CROSS_DIR)/%.log: all layout
 	rm -f $@.part
 	for corner in $(CROSS_CORNERS); do \
 		echo "== $* $$corner" >> $@.part; \
-		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1; \
+		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 \
+			|| echo "signoff sim exited with $$?" >> $@.part; \
 	done
 	mv $@.part $@
 
