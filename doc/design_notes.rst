@@ -467,3 +467,44 @@ Metal1 errors came from a VSS strap ending 0.16 um from the divider's
 dummy resistor heads, and two Via1 errors from doubled VSS vias on the
 Schmitt trigger's 1 um strap; both were moved.
 
+
+7. Benches on the extracted core
+================================
+
+7.1 PD release read on the supply ramp
+--------------------------------------
+
+On the extracted core the first full sign-off run gave wake_up 14 to
+17 us and power_down_current_stretch 151.7 nA at typical. The wake and
+supply benches ramp VDD from 0 V with PD high, and the PD buffer, now
+loaded by the extracted PD wiring, lagged below half of VDD for the first
+0.6 us of the ramp. The figures took that as PD's fall, so wake_up counted
+from 0.03 us and the power-down window lay on the ramp's charging current.
+Both figures now count from PD's fall once VDD is within 2 percent of its
+final level, and a tcltest case with a lagging PD on the ramp holds it.
+Re-read from the same runs, wake_up is 5.25, 6.75 and 4.25 us at typical,
+slow and fast, and the power-down current 5.4 nA at typical and 47.0 nA
+at fast.
+
+7.2 Wake margin at slow
+-----------------------
+
+wake_up at slow is 6.75 us on the extracted core against 6.25 us on the
+schematic, short of the 0.5 us margin to 7.0 us. Saved nodes of the slow
+wake run show the bias running 0.1 us after PD falls and OUT1 at its rail
+after 0.9 us, while the sink gate rises with a time constant near 1 us,
+so OUT2 only starts to fall 1.3 us after PD and crosses the Schmitt
+trigger's lower threshold near 3 us. A shorter sink filter would bring
+COMP earlier, but the filter is what keeps COMP low while the bias starts
+on a ramp (finding R3), so it is left as it is until that case has been
+run again at every corner with a shorter one. The item stays open.
+
+7.3 Run time of the chain bench
+-------------------------------
+
+With the extracted core, the chain bench at slow did not finish within its
+40 minutes in the full sign-off run, and typical and fast took about
+22 minutes each while other work shared the machine. The whole run took
+62 minutes of wall time. The chain at slow finished with 0 errors on the
+schematic core, so the function row is open only for want of a finished
+run on the extracted one.

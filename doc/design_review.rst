@@ -156,7 +156,10 @@ with the fix that the design now carries and the run that covers it.
      - medium
      - Wake-up at slow: 6.25 us of 7.0 us on the schematic, and extraction
        adds capacitance on the wake path.
-     - Keep at least 0.5 us of margin at slow on the extracted core.
+     - Not yet fixed. On the extracted core wake_up at slow is 6.75 us,
+       0.25 us of margin; the sink-gate filter that covers R3 sets most of
+       the analog part (design notes, section 7.2). Open in the pending
+       list.
      - wake_up at slow, extracted core.
    * - D5
      - low

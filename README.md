@@ -37,7 +37,43 @@ Yosys and `flow/spice_netlist.tcl`.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below holds the figures of the full `signoff run
+signoff/tolrail.toml` on commit a09f794 (25 December 2026), the first run
+with the drawn core, printed by `tools/results.tcl` from its
+`spec/values.csv`. Wake and supply figures were re-read from the same run
+folders with the corrected figure code of section 7.1 of the design
+notes, because that run counted them from the PD buffer's lag on the
+supply ramp. Rows marked "extracted" ran the core's extraction (each run
+folder's netlist starts "tolrail_core, extracted by Magic"); signoff
+labels every row "on the schematic" because the benches also hold kit
+cells simulated from their SPICE. Rows marked "block" ran a block's own
+schematic. A dash means that the specification does not give the row at
+that corner.
+
+| row | typ | slow | fast | limit | netlist |
+|-----|-----|------|------|-------|---------|
+| falling_trip (V) | 1.0792 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
+| falling_trip_mismatch, mean less and plus 3 sigma (V) | 1.0718 to 1.0859 | 1.0698 to 1.0842 | 1.0747 to 1.0879 | 1.055 to 1.105 | extracted, 291 of 300 runs |
+| hysteresis (mV) | 33.6 | 34.5 | 33.2 | 20 to 45 (stretch 25 to 35) | extracted |
+| no_chatter (edges) | 1 | 1 | 1 | exactly 1 | block |
+| low_voltage_yield (of VDD, worst of 50) | - | 1.8e-4 | - | at most 0.10 | extracted |
+| tail_saturation (mV) | - | 274.7 | - | at least 80 | block |
+| detection_delay (us) | 0.41 | 0.70 | 0.24 | at most 2.0 | extracted |
+| wake_up (us) | 5.25 | 6.75 | 4.25 | at most 7.0 | extracted |
+| wake_low (of VDD) | 0.009 | 0.015 | 0.015 | at most 0.10 | extracted |
+| bias_startup_pd (us) | 0.22 | 0.28 | 0.18 | at most 3.0 | block |
+| bias_startup_ramp (us) | 0.004 | 0.007 | 0.018 | at most 3.0 | block |
+| enabled_current (uA) | 2.71 | - | - | at most 8 | extracted |
+| power_down_current (nA) | 5.4 (stretch) | - | 47.0 | at most 100 (stretch 20 at typ) | extracted |
+| function (errors) | 0 | not finished | 0 | 0 | extracted |
+| core_falling_trip (V), analog configuration, commit 53d1b22 | 1.0791 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
+
+The falling trip over mismatch is open because 9 of its 300 runs stopped
+in ngspice (design notes, section 4.9), and the function row because the
+chain at slow did not finish within its 40 minutes on the extracted core;
+it gave 0 errors at slow on the schematic core. The Schmitt thresholds at
+typical are VH 0.698 V and VL 0.398 V (hand values 0.778 V and 0.328 V).
+The crossing runs are in `doc/crossings.rst`.
 
 ## 3. Layout
 
