@@ -508,3 +508,22 @@ With the extracted core, the chain bench at slow did not finish within its
 62 minutes of wall time. The chain at slow finished with 0 errors on the
 schematic core, so the function row is open only for want of a finished
 run on the extracted one.
+
+7.4 Crossing runs
+-----------------
+
+The crossing runs are tabled in doc/crossings.rst. The chain bench ran to
+its end with 0 errors at ff and -40 C on the extracted core, the case in
+which the first whole chain stopped with "timestep too small" (finding
+D3), and at ss and 105 C. The supply bench feeds the core from the corner
+supply, and at the three crossings with VDD at 1.08 V that supply lies
+below the rising trip (1.112 V), so PGOOD never rises and the bench has
+no enabled window to measure; this is the monitor working, not a miss of
+a row, and the power-down current there is not measured. The stretch
+row for the power-down current (20 nA, given at typical) reads 47.0 nA
+with ff devices and wcs passives, as at the fast corner. The gain from the
+tap to OUT2 leaves the plan's 500 to 1000 at ss and 105 C (377) and at
+ff and -40 C (1219), while the chatter bench still counts exactly one
+edge at both. The wake runs at the crossings were made after the
+correction of section 7.1, the other benches before it, which does not
+bear on them.
