@@ -168,3 +168,41 @@ with the fix that the design now carries and the run that covers it.
      - It now picks the least and greatest corner in the corner table of
        a sign-off run (tools/results.tcl), which the README's table uses.
      - tcltest cases results-extremes-forward and results-extremes-reverse.
+
+3. Findings on the run flag, pull-down and VREF capacitor
+=========================================================
+
+The replacement of the stage-2 pull-up stack by a run flag, the passive
+PGOOD pull-down and the VREF capacitor were read and simulated by a
+reviewer who had no part in them, on the schematic core before it was
+drawn. The ramp, sag, wake, PD-pulse and stopped-bias cases gave no false
+COMP or PGOOD and no extra current. Two cases failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - Chain bench on the schematic core without wire loads: "timestep too
+       small" at the Schmitt edge of the dip at typical (36.38 us) and of
+       the sag at slow (97.94 us). PGOOD was right up to the stop. A 1 ns
+       step limit or the old wire loads let slow finish with 0 errors.
+     - The rows now run the extracted core, whose wiring the schematic
+       lacked. On it the chain ran to its end with 0 errors at typical,
+       fast, ss 105 C and ff -40 C; at slow it does not finish within its
+       40 minutes, which stays open.
+     - function_typical and function rows; crossings table.
+   * - E2
+     - low
+     - The core had lost its estimated wire loads while its schematic was
+       still simulated (detection delay at slow 0.523 us against 0.575 us
+       with the loads).
+     - The core now has its layout key in both configurations, so every
+       row that instantiates it runs its extraction.
+     - Run folders whose netlist starts "tolrail_core, extracted by Magic".

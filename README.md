@@ -37,18 +37,17 @@ Yosys and `flow/spice_netlist.tcl`.
 
 ## 2. Results
 
-The table below holds the figures of the full `signoff run
-signoff/tolrail.toml` on commit a09f794 (25 December 2026), the first run
-with the drawn core, printed by `tools/results.tcl` from its
-`spec/values.csv`. Wake and supply figures were re-read from the same run
-folders with the corrected figure code of section 7.1 of the design
-notes, because that run counted them from the PD buffer's lag on the
-supply ramp. Rows marked "extracted" ran the core's extraction (each run
-folder's netlist starts "tolrail_core, extracted by Magic"); signoff
-labels every row "on the schematic" because the benches also hold kit
-cells simulated from their SPICE. Rows marked "block" ran a block's own
-schematic. A dash means that the specification does not give the row at
-that corner.
+The table below holds the figures of the clean-clone CI run of commit
+5d29c71 (`make test` with an empty HOME, 26 December 2026), read from
+`build/signoff/tolrail/spec/values.csv` and its report; the first full
+run on the drawn core (commit a09f794) gave the same figures once its
+wake and supply runs were re-read with the corrected figure code of
+section 7.1 of the design notes. Rows marked "extracted" ran the core's
+extraction (each run folder's netlist starts "tolrail_core, extracted by
+Magic"); signoff labels every row "on the schematic" because the benches
+also hold kit cells simulated from their SPICE. Rows marked "block" ran a
+block's own schematic. A dash means that the specification does not give
+the row at that corner.
 
 | row | typ | slow | fast | limit | netlist |
 |-----|-----|------|------|-------|---------|
@@ -66,7 +65,7 @@ that corner.
 | enabled_current (uA) | 2.71 | - | - | at most 8 | extracted |
 | power_down_current (nA) | 5.4 (stretch) | - | 47.0 | at most 100 (stretch 20 at typ) | extracted |
 | function (errors) | 0 | not finished | 0 | 0 | extracted |
-| core_falling_trip (V), analog configuration, commit 53d1b22 | 1.0791 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
+| core_falling_trip (V), analog configuration | 1.0791 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
 
 The falling trip over mismatch is open because 9 of its 300 runs stopped
 in ngspice (design notes, section 4.9), and the function row because the
@@ -131,7 +130,10 @@ make crossings  # outside CI: each block's shortest bench at the crossing corner
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-CI_TIME
+The last run of `.ci/run`, on a clean clone of commit 5d29c71 with an
+empty HOME on this machine's 8 cores, took 3639 s (61 minutes) for `make
+test` and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the
+drawn core. The chain bench at slow alone runs into its 40-minute limit.
 
 ## 6. Files
 
