@@ -88,8 +88,8 @@ $(LOGIC_NET): $(LOGIC_JSON) flow/spice_netlist.tcl $(CELLS_SPICE)
 
 layout: $(CORE_GDS)
 
-# Magic writes the core and each block, then the rhigh layers that it
-# leaves out are added to the core's GDS
+# Magic writes the core with its blocks as subcells, then the rhigh layers
+# that it leaves out are added to the core's GDS
 $(CORE_GDS): $(LAYOUT_SRC)
 	$(call require,$(MAGIC))
 	mkdir -p $(LAYOUT_DIR)

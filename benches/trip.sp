@@ -55,6 +55,8 @@ XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 * "timestep too small" at the Schmitt switch in 2 of 100 slow samples.
 .option method=trap
 
+* The stop time is t_end written out, because the post script reads it as
+* a number.
 .control
 save v(vdd) v(pgood)
 tran 20n 268u 0 100n uic

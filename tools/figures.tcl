@@ -126,11 +126,13 @@ proc ::tolrail::figures::trip {tables} {
             error "trip: PGOOD is not at its rail when the $direction ramp starts\
                 ([format %.3f $start_share] of VDD)"
         }
-        set found [crossings $ramp_times $ramp_pgood [half $ramp_vdd] $direction]
+        # PGOOD starts at the rail it leaves, so a single crossing is one
+        # in the ramp's own direction.
+        set found [crossings $ramp_times $ramp_pgood [half $ramp_vdd] either]
         if {[llength $found] == 0} {
             error "trip: PGOOD never went $direction on the $direction ramp"
         }
-        if {[llength [crossings $ramp_times $ramp_pgood [half $ramp_vdd] either]] != 1} {
+        if {[llength $found] != 1} {
             error "trip: PGOOD crossed half of VDD more than once on the $direction ramp"
         }
         set when [lindex $found 0]
