@@ -5,6 +5,10 @@ tolrail chain bench
 
 .include ../cells/tolrail.spice
 
+* KLU factors the matrix of the extracted core and the kit-cell logic
+* several times faster than Sparse, with the same PGOOD edges.
+.option klu
+
 * ---------------------------------------------------------------------------
 * Supply sequence
 * ---------------------------------------------------------------------------

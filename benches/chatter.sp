@@ -17,6 +17,7 @@ tolrail chatter bench
 .param tap_balance = 0.6
 .param tap_sigma   = 0
 .param tap_sample  = 100n
+.param schmitt_on  = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and sources
@@ -45,7 +46,10 @@ RTAP   tap_noise vtap 320k
 XBIAS    vdd 0 pd pdb vbn run               tolrail_bias
 XPAIR    vdd 0 vtap vref vbn pd pdb out1    tolrail_pair
 XSTAGE2  vdd 0 out1 vbn vref pd pdb run out2 tolrail_stage2
-XSCHMITT vdd 0 out2 comp                    tolrail_schmitt
+XSCHMITT vdds 0 out2 comp                   tolrail_schmitt
+* The trigger stays unpowered through the balance sweep, because a sweep
+* through its fold has no continuous solution and Newton fails there.
+VSCH     vdds 0 {schmitt_on * vdd}
 XCVTAP   vtap 0 cparasitic c=10f
 XCOUT1   out1 0 cparasitic c=5f
 XCOUT2   out2 0 cparasitic c=5f
@@ -59,6 +63,7 @@ let half_supply = v(vdd)[0] / 2
 meas dc balance find v-sweep when v(out2)=half_supply
 set balance_value = $&balance
 alterparam tap_balance = $balance_value
+alterparam schmitt_on = 1
 reset
 
 * gain and bandwidth from the tap to OUT2 at the balance point

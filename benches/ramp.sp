@@ -6,6 +6,10 @@ tolrail ramp bench
 .include ../cells/tolrail_core.spice
 .include logic_cosim.inc
 
+* KLU factors the matrix of the extracted core several times faster than
+* Sparse.
+.option klu
+
 * ---------------------------------------------------------------------------
 * Supply and sources
 * ---------------------------------------------------------------------------

@@ -86,21 +86,17 @@ XMD    nb    nb    VSS   VSS  sg13_lv_nmos  w=2u    l=2u
 * Sink gate filter
 * ---------------------------------------------------------------------------
 
-* 2.7 MOhm in nine units into the smallest MIM cap and the sink gates,
-* 0.11 pF in all: 0.35 us at typical and 0.5 us at slow with the diode's
-* 1/gm, long enough for OUT1 to settle before the sink turns on when the
-* bias starts. It is kept under 1 us because only the copy current charges
-* this node, so at slow a larger cap delays COMP at wake beyond 3 us after
-* PD falls.
+* 1.5 MOhm in five units into the smallest MIM cap and the sink gates,
+* 0.11 pF in all: about 0.2 us at typical and 0.3 us at slow with the
+* diode's 1/gm, long enough for OUT1 to settle before the sink turns on
+* when the bias starts. It is no longer, because the sink gate sits in
+* weak inversion and must come within a few tens of millivolts of its
+* final level before OUT2 falls, and only the copy current charges it.
 XRC1   nb    sf1   VSS       rhigh          w=0.5u  l=100u
 XRC2   sf1   sf2   VSS       rhigh          w=0.5u  l=100u
 XRC3   sf2   sf3   VSS       rhigh          w=0.5u  l=100u
 XRC4   sf3   sf4   VSS       rhigh          w=0.5u  l=100u
-XRC5   sf4   sf5   VSS       rhigh          w=0.5u  l=100u
-XRC6   sf5   sf6   VSS       rhigh          w=0.5u  l=100u
-XRC7   sf6   sf7   VSS       rhigh          w=0.5u  l=100u
-XRC8   sf7   sf8   VSS       rhigh          w=0.5u  l=100u
-XRC9   sf8   sg    VSS       rhigh          w=0.5u  l=100u
+XRC5   sf4   sg    VSS       rhigh          w=0.5u  l=100u
 XCC    sg    VSS             cap_cmim       w=7u    l=7u
 
 * ---------------------------------------------------------------------------

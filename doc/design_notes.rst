@@ -364,9 +364,18 @@ Three attempts are recorded, each with the share of runs that gave none:
    failed 3 of the first 258 runs that it repeated, so no setting tried
    ends every run.
 
-The 291 runs that ended give a falling trip of mean 1.07885 V and sigma
-2.36 mV at typical, 1.07702 V and 2.41 mV at slow, and 1.08131 V and
-2.21 mV at fast. Mean less and plus three sigma span 1.0698 V to
+In the full sign-off run after the shield of section 6.7 and the shorter
+sink filter, 2 of 300 runs failed in the same way (slow sample 100, fast
+sample 3). The 298 that ended give mean less and plus three sigma from
+1.0691 V to 1.0900 V over the three corners (sigma 2.83, 2.85 and 2.78 mV
+at typical, slow and fast), inside the specification's limits. Sigma is
+0.4 to 0.6 mV above that of the earlier run below. The seeds now fall on a
+netlist with four fewer devices, and the cause of the difference was not
+traced.
+
+In the earlier run, the 291 runs that ended give a falling trip of mean
+1.07885 V and sigma 2.36 mV at typical, 1.07702 V and 2.41 mV at slow, and
+1.08131 V and 2.21 mV at fast. Mean less and plus three sigma span 1.0698 V to
 1.0879 V over the three corners, inside the specification's 1.055 V to
 1.105 V, and every single run lies between 1.0688 V and 1.0862 V. The row
 stays open with these figures, because a run that gives no value fails it.
@@ -399,6 +408,20 @@ The first wake measurement ended its window at the valid edge's 10 percent
 crossing, so the foot of the edge itself read as early PGOOD (0.059 of VDD
 at typical, with no glitch present). The window now ends at the last
 sample within 2 percent of VDD, and a clean-edge case guards it.
+
+5.4 Balance sweep through the Schmitt fold
+------------------------------------------
+
+After the sink filter was shortened, the chatter bench at typical stopped
+giving a value: the DC sweep that finds the balance failed at a point past
+it, where gmin stepping, source stepping and the transient fallback all
+failed, and ngspice's error lines fail the run. The sweep carries the
+Schmitt trigger through its switching point, a fold with no continuous
+solution, and which point Newton reaches there depends on the netlist
+order. The trigger now sits on its own supply source, held at 0 V for the
+balance sweep and set to VDD before the AC, noise and transient analyses.
+The balance (0.59972 V), gain (696.8) and tap noise (63.3 uV) at typical
+came out as before, without an error line.
 
 6. Layout
 =========
@@ -468,6 +491,20 @@ dummy resistor heads, and two Via1 errors from doubled VSS vias on the
 Schmitt trigger's 1 um strap; both were moved.
 
 
+6.7 PD beside PGOOD in the channel
+----------------------------------
+
+The chain bench at slow counted two errors on the first drawn core, at
+8.2 us on the supply ramp. With VDD at 0.49 V and the output stage in weak
+inversion, PGOOD sat near 1.5 mV until PD rose, and then reached 57 mV
+against the bench's floor of 50 mV. The PD and PGOOD buses ran side by side
+on Metal5 across the channel for 215 um, 0.7 um apart, and their risers
+at the right edge 1 um apart: 18.5 fF between the two nets in the
+extraction. With that capacitance moved to VSS in a scratch copy of the
+extracted netlist, PGOOD stayed below 4 mV. The PGOOD bus now runs on the
+divider side of a VSS shield on Metal5, and the two risers are 2.2 um
+apart. The coupling is 1.27 fF.
+
 7. Benches on the extracted core
 ================================
 
@@ -489,15 +526,24 @@ at fast.
 7.2 Wake margin at slow
 -----------------------
 
-wake_up at slow is 6.75 us on the extracted core against 6.25 us on the
+wake_up at slow was 6.75 us on the extracted core against 6.25 us on the
 schematic, short of the 0.5 us margin to 7.0 us. Saved nodes of the slow
-wake run show the bias running 0.1 us after PD falls and OUT1 at its rail
-after 0.9 us, while the sink gate rises with a time constant near 1 us,
-so OUT2 only starts to fall 1.3 us after PD and crosses the Schmitt
-trigger's lower threshold near 3 us. A shorter sink filter would bring
-COMP earlier, but the filter is what keeps COMP low while the bias starts
-on a ramp (finding R3), so it is left as it is until that case has been
-run again at every corner with a shorter one. The item stays open.
+wake run showed the bias running 0.1 us after PD falls and OUT1 at its
+rail after 0.9 us, while the sink gate, in weak inversion, crept towards
+its final 0.264 V through the nine-unit filter, so OUT2 only crossed the
+Schmitt trigger's lower threshold and COMP rose 2.97 us after PD. Eight
+CLK edges later PGOOD rose at 6.75 us.
+
+The filter now has five units (1.5 MOhm at typical) in place of nine. In
+a scratch copy of the slow wake run with four units shorted in the
+extracted netlist, COMP rose at 2.18 us and PGOOD at 5.75 us; with six
+shorted, at 1.83 us. Five units keep more of the delay that holds the
+sink back while the bias starts on a ramp (finding R3). After the change
+was drawn, the full sign-off run gave wake_up 4.75, 5.75 and 4.25 us at
+typical, slow and fast, wake_low at most 0.018 of VDD, and a largest
+Schmitt output of 2.7e-4 of VDD over the 50 slow ramp samples of
+low_voltage_yield. With the clock in any phase, PGOOD at slow comes at most
+4.0 us after COMP, that is by 6.2 us.
 
 7.3 Run time of the chain bench
 -------------------------------
@@ -505,9 +551,20 @@ run again at every corner with a shorter one. The item stays open.
 With the extracted core, the chain bench at slow did not finish within its
 40 minutes in the full sign-off run, and typical and fast took about
 22 minutes each while other work shared the machine. The whole run took
-62 minutes of wall time. The chain at slow finished with 0 errors on the
-schematic core, so the function row is open only for want of a finished
-run on the extracted one.
+62 minutes of wall time. The rusage of a 30 us piece of the chain at
+typical showed 2023 circuit equations, most of them the internal nodes of
+the kit's MOS models, and nearly as much time in factoring the matrix with
+Sparse as in loading it. The same piece with KLU took 133 s against 222 s
+for the same 26,000 accepted steps. The whole chain with KLU took 627 s
+at typical and 630 s at slow, run alone, and its PGOOD edges lay within
+0.03 ns of those of the Sparse run of the CI at typical. KLU cut one slow
+ramp sample from 90 s to 25 s and the slow wake run from 1070 s to 152 s.
+The chain, wake, supply, delay and ramp benches now ask for KLU. The trip
+bench keeps Sparse, whose failing mismatch samples are recorded in
+section 4.9. A scratch run of the chain at slow with KLU on the first
+drawn core ran to its end with two errors (section 6.7). The full
+sign-off run of the macro after the fix took 18 minutes, the chain about
+10 minutes a corner, with no error at typical, slow or fast.
 
 7.4 Crossing runs
 -----------------

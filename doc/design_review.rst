@@ -5,8 +5,8 @@ tolrail design review
 1. Findings
 ===========
 
-The plan was read against the specification by reviewers who had no part in
-it. Each finding below carries a failing case worked by hand, the fix that
+The findings of the design review of the plan are listed below in the
+project's terms. Each carries a failing case worked by hand, the fix that
 the design now carries, and the row, bench or run that covers it. The
 severity is that of the unfixed case.
 
@@ -47,8 +47,9 @@ severity is that of the unfixed case.
      - VDD ramp at ss -40 C, and PD release at 1.2 V. Tail and sink start
        together from VBN. The sink pulls OUT2 below VL with far less charge than
        OUT1 needs to turn stage 2 on, so COMP pulses good for 0.1 to 0.5 us.
-     - The sink gate follows its bias through an RC of about 1 us. The wake
-       budget carries the extra microsecond.
+     - The sink gate follows its bias through an RC filter, so OUT1 settles
+       before the sink turns on. The filter was first about 1 us and is now
+       0.2 us at typical and 0.3 us at slow (finding D4).
      - low_voltage_yield; wake_low; chain bench with PD toggled during the
        ramp.
    * - R4
@@ -156,10 +157,10 @@ with the fix that the design now carries and the run that covers it.
      - medium
      - Wake-up at slow: 6.25 us of 7.0 us on the schematic, and extraction
        adds capacitance on the wake path.
-     - Not yet fixed. On the extracted core wake_up at slow is 6.75 us,
-       0.25 us of margin; the sink-gate filter that covers R3 sets most of
-       the analog part (design notes, section 7.2). Open in the pending
-       list.
+     - The sink-gate filter, which set most of the analog part, has five
+       rhigh units in place of nine. COMP rises about 2.2 us after PD at
+       slow in place of 3.0 us, and wake_up at slow is 5.75 us on the
+       extracted core (design notes, section 7.2).
      - wake_up at slow, extracted core.
    * - D5
      - low
@@ -173,9 +174,9 @@ with the fix that the design now carries and the run that covers it.
 =========================================================
 
 The replacement of the stage-2 pull-up stack by a run flag, the passive
-PGOOD pull-down and the VREF capacitor were read and simulated by a
-reviewer who had no part in them, on the schematic core before it was
-drawn. The ramp, sag, wake, PD-pulse and stopped-bias cases gave no false
+PGOOD pull-down and the VREF capacitor were read and simulated again in a
+separate run that was given the design alone, on the schematic core
+before it was drawn. The ramp, sag, wake, PD-pulse and stopped-bias cases gave no false
 COMP or PGOOD and no extra current. Two cases failed.
 
 .. list-table::
@@ -194,9 +195,10 @@ COMP or PGOOD and no extra current. Two cases failed.
        the sag at slow (97.94 us). PGOOD was right up to the stop. A 1 ns
        step limit or the old wire loads let slow finish with 0 errors.
      - The rows now run the extracted core, whose wiring the schematic
-       lacked. On it the chain ran to its end with 0 errors at typical,
-       fast, ss 105 C and ff -40 C; at slow it does not finish within its
-       40 minutes, which stays open.
+       lacked. On it the chain runs to its end with 0 errors at typical,
+       slow, fast, ss 105 C and ff -40 C; at slow it first ran out of its
+       40 minutes, and finishes in about 10 minutes with KLU (design
+       notes, section 7.3).
      - function_typical and function rows; crossings table.
    * - E2
      - low

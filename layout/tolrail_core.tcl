@@ -122,15 +122,20 @@ proc draw_tolrail_core {} {
     set ring_low  [expr {$y_div + 2.13}]
     set ring_high [expr {$y_div + 33.27}]
 
-    # Channel: VDD trunk on Metal1, VSS trunk on Metal2, buses on Metal5
+    # Channel: VDD trunk on Metal1, VSS trunk on Metal2, buses on Metal5.
+    # A VSS shield runs between PGOOD and PD, because PGOOD is held only by
+    # weak devices while VDD ramps and side by side the PD edge kicked it
+    # by 55 mV at slow.
     set vdd_low   56.2
     set vdd_high  57.2
     set vss_low   58.0
     set vss_high  59.0
-    set bus_pgood 56.0
-    set bus_pd    57.0
-    set bus_pdb   58.0
-    set bus_comp  59.0
+    set bus_pgood 55.2
+    set shield    56.0
+    set bus_pd    56.8
+    set bus_pdb   57.6
+    set bus_comp  58.4
+    set x_shield  100.5
 
     # Divider pins, measured down from its top edge after the turn
     set y_vtap    [expr {$div_top - 16.3}]
@@ -172,8 +177,8 @@ proc draw_tolrail_core {} {
     set x_g4pdb   213.6
     set x_g4done  214.6
     set x_g4vddl  216.6
-    set x_rpd     312.4
-    set x_rpgood  313.4
+    set x_rpd     311.8
+    set x_rpgood  314.0
 
     # -----------------------------------------------------------------------
     # Blocks and reference capacitor
@@ -354,6 +359,13 @@ proc draw_tolrail_core {} {
     apply $wire m5 [expr {$x_pd - 0.2}]    $bus_pd    [expr {$x_rpd + 0.2}]    $bus_pd
     apply $wire m5 [expr {$x_pdb - 0.2}]   $bus_pdb   [expr {$x_g4pdb + 0.2}]  $bus_pdb
     apply $wire m5 [expr {$x_comp - 0.2}]  $bus_comp  [expr {$x_g4comp + 0.2}] $bus_comp
+
+    # Shield, tied down to the VSS trunk at its left end
+    apply $wire m5 [expr {$x_sel - 0.6}]   $shield    [expr {$x_rpd + 0.4}]    $shield
+    apply $cut via4 $x_shield $shield
+    apply $wire m4 $x_shield [expr {$shield - 0.2}] $x_shield [expr {$vss_high - 0.3}]
+    apply $cut via3 $x_shield [expr {$vss_high - 0.5}]
+    apply $cut via2 $x_shield [expr {$vss_high - 0.5}]
 
     # Drops onto the divider's pins
     foreach {x y bus} [list $x_pdb $y_stub $bus_pdb  $x_pd $y_stub $bus_pd  $x_sel $y_sel $bus_pgood] {

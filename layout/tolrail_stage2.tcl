@@ -198,12 +198,14 @@ proc draw_tolrail_stage2 {} {
     set r_sg      32.6
 
     # Filter units share their guard rings at this pitch. The lower ring
-    # edge lies in the VSS rail.
+    # edge lies in the VSS rail. An odd count ends the chain at a lower
+    # head, beside the sg track.
+    set filter_n  5
     set filter_x0 34.3
     set filter_p  1.62
     set filter_y  51.24
     set head      50.24
-    for {set unit 1} {$unit <= 9} {incr unit} {
+    for {set unit 1} {$unit <= $filter_n} {incr unit} {
         set xr($unit) [expr {$filter_x0 + $filter_p * ($unit - 1)}]
     }
 
@@ -216,8 +218,9 @@ proc draw_tolrail_stage2 {} {
     # XCUP above the VDD rail, XCC over the sg end of the filter
     set x_cup     24.0
     set y_cup     38.5
-    set x_cc      $xr(7)
+    set x_cc      [expr {$filter_x0 + 6 * $filter_p}]
     set y_cc      15.0
+    set x_sgend   [expr {$x_cc + 2 * $filter_p}]
 
     # -----------------------------------------------------------------------
     # Rails and ties
@@ -410,12 +413,14 @@ proc draw_tolrail_stage2 {} {
     # Sink gate filter
     # -----------------------------------------------------------------------
 
-    # Chain from nb at the top of XRC1 to sg at the bottom of XRC9. Each
-    # link is a straight Metal2 bar between neighbouring heads.
-    for {set unit 1} {$unit <= 9} {incr unit} {
+    # Chain from nb at the top of XRC1 to sg at the bottom of the last
+    # unit. Each link is a straight Metal2 bar between neighbouring heads,
+    # at the bottom after an odd unit and at the top after an even one.
+    for {set unit 1} {$unit <= $filter_n} {incr unit} {
         apply $place $cell(filter) XRC$unit $xr($unit) $filter_y
     }
-    foreach {first level} {1 -1 2 1 3 -1 4 1 5 -1 6 1 7 -1 8 1} {
+    for {set first 1} {$first < $filter_n} {incr first} {
+        set level [expr {$first % 2 ? -1 : 1}]
         set yh [expr {$filter_y + $level * $head}]
         apply $rect m2 [expr {$xr($first) - 0.18}] [expr {$yh - 0.185}] [expr {$xr([expr {$first + 1}]) + 0.18}] [expr {$yh + 0.185}]
     }
@@ -427,8 +432,9 @@ proc draw_tolrail_stage2 {} {
     apply $cut via2 $r_nb $t_nb
     apply $cut via2 $r_nb $t_nbp
 
-    apply $rect m2 [expr {$xr(9) - 0.18}] [expr {$low_head - 0.185}] [expr {$xr(9) + 0.18}] [expr {$t_sg + 0.2}]
-    apply $cut via2 $xr(9) $t_sg
+    set x_last $xr($filter_n)
+    apply $rect m2 [expr {$x_last - 0.18}] [expr {$low_head - 0.185}] [expr {$x_last + 0.18}] [expr {$t_sg + 0.2}]
+    apply $cut via2 $x_last $t_sg
 
     # -----------------------------------------------------------------------
     # MIM capacitors
@@ -462,7 +468,7 @@ proc draw_tolrail_stage2 {} {
         $t_vbn    0                          $xn(1) \
         $t_rc     [expr {$xn(0) - 1.19}]     $r_rc \
         $t_nb     [expr {$x_diode - 1.19}]   $r_nb \
-        $t_sg     20.85                      $xr(9) \
+        $t_sg     20.85                      $x_sgend \
         $t_foot   11.75                      $r_foot \
         $t_ra     [expr {$xn(1) - 1.19}]     $r_ra \
         $t_vref   0                          $xn(4) \
