@@ -139,7 +139,7 @@ test: unit rules signoff
 # missed row makes signoff sim exit non-zero, which the log records.
 CROSS_DIR     := $(BUILD)/crossings
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ff_wcs ss_bcs
-CROSS_BENCHES := startup schmitt headroom chatter trip delay wake supply
+CROSS_BENCHES := startup schmitt headroom chatter trip ramp delay wake supply
 
 crossings: $(addprefix $(CROSS_DIR)/,$(addsuffix .log,$(CROSS_BENCHES) chain))
 	$(TCLSH) tools/crossings.tcl $(CROSS_DIR) "$$(git describe --always --dirty)" > doc/crossings.rst

@@ -569,9 +569,9 @@ sign-off run of the macro after the fix took 18 minutes, the chain about
 7.4 Crossing runs
 -----------------
 
-The crossing runs are tabled in doc/crossings.rst. They were made before
-the shield of section 6.7 and the five-unit filter of section 7.2 and have
-not been run again since. The chain bench ran to
+The crossing runs are tabled in doc/crossings.rst, made again after the
+shield of section 6.7 and the five-unit filter of section 7.2, now with
+the ramp bench, whose case the shorter filter bears on. The chain bench ran to
 its end with 0 errors at ff and -40 C on the extracted core, the case in
 which the first whole chain stopped with "timestep too small" (finding
 D3), and at ss and 105 C. The supply bench feeds the core from the corner
