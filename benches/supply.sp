@@ -6,7 +6,7 @@ tolrail supply bench
 .include ../cells/tolrail.spice
 
 * KLU factors the matrix of the extracted core and the kit-cell logic
-* several times faster than Sparse, with the same PGOOD edges.
+* several times faster than Sparse.
 .option klu
 
 * ---------------------------------------------------------------------------

@@ -558,7 +558,8 @@ Sparse as in loading it. The same piece with KLU took 133 s against 222 s
 for the same 26,000 accepted steps. The whole chain with KLU took 627 s
 at typical and 630 s at slow, run alone, and its PGOOD edges lay within
 0.03 ns of those of the Sparse run of the CI at typical. KLU cut one slow
-ramp sample from 90 s to 25 s and the slow wake run from 1070 s to 152 s.
+ramp sample from 90 s to 25 s and the slow wake run from 1070 s to 152 s,
+whose COMP and PGOOD edges lay within 0.5 ns of the Sparse run's.
 The chain, wake, supply, delay and ramp benches now ask for KLU. The trip
 bench keeps Sparse, whose failing mismatch samples are recorded in
 section 4.9. A scratch run of the chain at slow with KLU on the first
@@ -569,20 +570,26 @@ sign-off run of the macro after the fix took 18 minutes, the chain about
 7.4 Crossing runs
 -----------------
 
-The crossing runs are tabled in doc/crossings.rst, made again after the
-shield of section 6.7 and the five-unit filter of section 7.2, now with
-the ramp bench, whose case the shorter filter bears on. The chain bench ran to
-its end with 0 errors at ff and -40 C on the extracted core, the case in
-which the first whole chain stopped with "timestep too small" (finding
-D3), and at ss and 105 C. The supply bench feeds the core from the corner
-supply, and at the three crossings with VDD at 1.08 V that supply lies
-below the rising trip (1.112 V), so PGOOD never rises and the bench has
-no enabled window to measure; this is the monitor working, not a miss of
-a row, and the power-down current there is not measured. The stretch
-row for the power-down current (20 nA, given at typical) reads 47.0 nA
-with ff devices and wcs passives, as at the fast corner. The gain from the
-tap to OUT2 leaves the plan's 500 to 1000 at ss and 105 C (377) and at
-ff and -40 C (1219), while the chatter bench still counts exactly one
-edge at both. The wake runs at the crossings were made after the
-correction of section 7.1, the other benches before it, which does not
-bear on them.
+The crossing runs are tabled in doc/crossings.rst. They were made again
+on commit b986d30, after the shield of section 6.7 and the five-unit
+filter of section 7.2, and now include the ramp bench, whose case the
+shorter filter bears on: its largest Schmitt output between 0.7 V and
+1.05 V of VDD is at most 1.7e-4 of VDD at the five crossings. The chain
+bench ran to its end with 0 errors at ff and -40 C on the extracted core,
+the case in which the first whole chain stopped with "timestep too small"
+(finding D3), and at ss and 105 C. The supply bench feeds the core from
+the corner supply, and at the three crossings with VDD at 1.08 V that
+supply lies below the rising trip (1.112 V), so PGOOD never rises and the
+bench has no enabled window to measure; this is the monitor working, not
+a miss of a row, and the power-down current there is not measured. The
+stretch row for the power-down current (20 nA, given at typical) reads
+47.1 nA with ff devices and wcs passives, as at the fast corner. The gain
+from the tap to OUT2 leaves the plan's 500 to 1000 at ss and 105 C (377)
+and at ff and -40 C (1219), while the chatter bench still counts exactly
+one edge at both. With five filter units the chatter bench's bandwidth
+from the tap to OUT2 is 17 to 29 percent higher at the crossings than
+with nine (1.94e5 against 1.55e5 Hz at ss and 105 C), and the tap noise
+that it injects 4 to 5 percent higher, at the same low-frequency gain.
+The likely path is the sinks' gate-drain capacitance, through which OUT2
+moves the sink gate that the filter holds; this was read from the two
+tables and not simulated apart.

@@ -38,41 +38,38 @@ Yosys and `flow/spice_netlist.tcl`.
 ## 2. Results
 
 The table below holds the figures of the clean-clone CI run of commit
-5d29c71 (`make test` with an empty HOME, 26 December 2026), read from
-`build/signoff/tolrail/spec/values.csv` and its report; the first full
-run on the drawn core (commit a09f794) gave the same figures once its
-wake and supply runs were re-read with the corrected figure code of
-section 7.1 of the design notes. Rows marked "extracted" ran the core's
-extraction (each run folder's netlist starts "tolrail_core, extracted by
-Magic"); signoff labels every row "on the schematic" because the benches
-also hold kit cells simulated from their SPICE. Rows marked "block" ran a
-block's own schematic. A dash means that the specification does not give
-the row at that corner.
+e2735e6 (`make test` with an empty HOME, 26 December 2026), read from
+`build/signoff/tolrail/spec/values.csv`, the trip bench's run folders and
+the report. Rows marked "extracted" ran the core's extraction (each run
+folder's netlist starts "tolrail_core, extracted by Magic"); signoff labels
+every row "on the schematic" because the benches also hold kit cells
+simulated from their SPICE. Rows marked "block" ran a block's own
+schematic. A dash means that the specification does not give the row at
+that corner.
 
 | row | typ | slow | fast | limit | netlist |
 |-----|-----|------|------|-------|---------|
-| falling_trip (V) | 1.0792 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
-| falling_trip_mismatch, mean less and plus 3 sigma (V) | 1.0718 to 1.0859 | 1.0698 to 1.0842 | 1.0747 to 1.0879 | 1.055 to 1.105 | extracted, 291 of 300 runs |
-| hysteresis (mV) | 33.6 | 34.5 | 33.2 | 20 to 45 (stretch 25 to 35) | extracted |
+| falling_trip (V) | 1.0792 | 1.0775 | 1.0815 | 1.055 to 1.105 | extracted |
+| falling_trip_mismatch, mean less and plus 3 sigma (V) | 1.0709 to 1.0878 | 1.0691 to 1.0862 | 1.0733 to 1.0900 | 1.055 to 1.105 | extracted, 298 of 300 runs |
+| hysteresis (mV) | 33.5 | 34.4 | 33.1 | 20 to 45 (stretch 25 to 35) | extracted |
 | no_chatter (edges) | 1 | 1 | 1 | exactly 1 | block |
-| low_voltage_yield (of VDD, worst of 50) | - | 1.8e-4 | - | at most 0.10 | extracted |
+| low_voltage_yield (of VDD, worst of 50) | - | 2.7e-4 | - | at most 0.10 | extracted |
 | tail_saturation (mV) | - | 274.7 | - | at least 80 | block |
 | detection_delay (us) | 0.41 | 0.70 | 0.24 | at most 2.0 | extracted |
-| wake_up (us) | 5.25 | 6.75 | 4.25 | at most 7.0 | extracted |
-| wake_low (of VDD) | 0.009 | 0.015 | 0.015 | at most 0.10 | extracted |
+| wake_up (us) | 4.75 | 5.75 | 4.25 | at most 7.0 | extracted |
+| wake_low (of VDD) | 0.018 | 0.010 | 0.017 | at most 0.10 | extracted |
 | bias_startup_pd (us) | 0.22 | 0.28 | 0.18 | at most 3.0 | block |
 | bias_startup_ramp (us) | 0.004 | 0.007 | 0.018 | at most 3.0 | block |
 | enabled_current (uA) | 2.71 | - | - | at most 8 | extracted |
-| power_down_current (nA) | 5.4 (stretch) | - | 47.0 | at most 100 (stretch 20 at typ) | extracted |
-| function (errors) | 0 | not finished | 0 | 0 | extracted |
-| core_falling_trip (V), analog configuration | 1.0791 | 1.0774 | 1.0815 | 1.055 to 1.105 | extracted |
+| power_down_current (nA) | 5.4 (stretch) | - | 47.1 | at most 100 (stretch 20 at typ) | extracted |
+| function (errors) | 0 | 0 | 0 | 0 | extracted |
+| core_falling_trip (V), analog configuration | 1.0792 | 1.0775 | 1.0815 | 1.055 to 1.105 | extracted |
 
-The falling trip over mismatch is open because 9 of its 300 runs stopped
-in ngspice (design notes, section 4.9), and the function row because the
-chain at slow did not finish within its 40 minutes on the extracted core;
-it gave 0 errors at slow on the schematic core. The Schmitt thresholds at
-typical are VH 0.698 V and VL 0.398 V (hand values 0.778 V and 0.328 V).
-The crossing runs are in `doc/crossings.rst`.
+The falling trip over mismatch is open because 2 of its 300 runs stopped
+in ngspice (design notes, section 4.9). The Schmitt thresholds at typical
+are VH 0.697 V and VL 0.398 V against hand values of 0.778 V and 0.328 V
+(`signoff sim signoff/tolrail.toml schmitt --corner typ` on commit
+bbd6f55, block schematic). The crossing runs are in `doc/crossings.rst`.
 
 ## 3. Layout
 
@@ -86,7 +83,8 @@ corner of the second stage and the always-on block with its two 28 um MIM
 capacitors beside the divider. The input pair (D A B B A A B B A D) and
 its PMOS mirror (D A B B A D) are interdigitated with dummies, and the
 bias's eight-unit branch is placed common-centroid about its reference
-diode (D A A A A R A A A A D). Top-level wiring uses Metal4 and Metal5.
+diode (D A A A A R A A A A D). Top-level wiring uses Metal4 and Metal5,
+with a VSS shield on Metal5 between the PGOOD and PD buses.
 
 ![Layout of the core](doc/tolrail_core_layout.png)
 
@@ -130,10 +128,11 @@ make crossings  # outside CI: each block's shortest bench at the crossing corner
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-The last run of `.ci/run`, on a clean clone of commit 5d29c71 with an
-empty HOME on this machine's 8 cores, took 3639 s (61 minutes) for `make
+The last run of `.ci/run`, on a clean clone of commit e2735e6 with an
+empty HOME on this machine's 8 cores, took 1117 s (19 minutes) for `make
 test` and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the
-drawn core. The chain bench at slow alone runs into its 40-minute limit.
+drawn core. The chain bench, about ten minutes a corner, is the longest
+run; the chain, wake, supply, delay and ramp benches use the KLU solver.
 
 ## 6. Files
 
