@@ -364,8 +364,7 @@ proc draw_tolrail_core {} {
     apply $wire m5 [expr {$x_sel - 0.6}]   $shield    [expr {$x_rpd + 0.4}]    $shield
     apply $cut via4 $x_shield $shield
     apply $wire m4 $x_shield [expr {$shield - 0.2}] $x_shield [expr {$vss_high - 0.3}]
-    apply $cut via3 $x_shield [expr {$vss_high - 0.5}]
-    apply $cut via2 $x_shield [expr {$vss_high - 0.5}]
+    apply $stack $x_shield [expr {$vss_high - 0.5}] 2 4
 
     # Drops onto the divider's pins
     foreach {x y bus} [list $x_pdb $y_stub $bus_pdb  $x_pd $y_stub $bus_pd  $x_sel $y_sel $bus_pgood] {

@@ -215,7 +215,8 @@ proc draw_tolrail_stage2 {} {
     set nwell_y1  22.9
     set nwell_y2  33.7
 
-    # XCUP above the VDD rail, XCC over the sg end of the filter
+    # XCUP above the VDD rail, XCC below the filter's right end, where it
+    # stood with nine units; the sg track runs on past XCC's via
     set x_cup     24.0
     set y_cup     38.5
     set x_cc      [expr {$filter_x0 + 6 * $filter_p}]
