@@ -2,8 +2,9 @@
 
 tolrail is a brown-out and power-good monitor hard macro for the 1.2 V core
 rail, in IHP SG13G2 with sg13_lv devices. It is powered from the rail it
-watches. PGOOD falls when VDD drops below 1.080 V and rises again above
-1.112 V, after a blanking time of eight CLK cycles. In power-down the
+watches. PGOOD falls when VDD drops below its falling trip, set for
+1.080 V, and rises again about 34 mV higher, after a blanking time of
+eight CLK cycles (figures in section 2). In power-down the
 divider, bias and comparator draw no static current and the blanking logic
 sits behind its own supply header.
 
@@ -88,11 +89,12 @@ with a VSS shield on Metal5 between the PGOOD and PD buses.
 
 ![Layout of the core](doc/tolrail_core_layout.png)
 
-The picture is written by `layout/render.py` from the core's GDS. The
-kit's KLayout deck finds no DRC error, LVS matches the schematic, and the
-project's own rule script (`layout/rules.py`) measures LU.b (farthest N+
-point 10.75 um from a substrate tie) and the wide-metal spacing of Metal1
-to Metal5 and TopMetal2 with no error.
+The picture is written by `layout/render.py` from the core's GDS. In the
+clean-clone CI run of commit e2735e6 the kit's KLayout deck found no DRC
+error, LVS matched the schematic, signoff gave the
+area above, and the project's own rule script (`layout/rules.py`) measured
+LU.b (farthest N+ point 10.75 um from a substrate tie) and the wide-metal
+spacing of Metal1 to Metal5 and TopMetal2 with no error.
 
 ## 4. Tools
 
