@@ -105,6 +105,37 @@ test direction-garbled {an unknown direction is an error} -body {
     crossings {0 1} {0 1} 0.5 up
 } -returnCodes error -match glob -result {*rise, fall or either*}
 
+
+# ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+
+proc model_tables {name} {
+    return [dict create model [case $name 83e-6]]
+}
+
+test model-known-offsets {offsets at rate zero from two sweeps each way} -body {
+    set figures [::tolrail::figures::model [model_tables model.dat]]
+    list [near [dict get $figures offset_fall_mv] -1.0 0.01] \
+        [near [dict get $figures offset_rise_mv] 0.5 0.01] \
+        [near [dict get $figures lag_fall_mv] -0.2 0.01] \
+        [near [dict get $figures lag_rise_mv] 0.2 0.01]
+} -result {1 1 1 1}
+
+test model-known-ratios {tap ratios of the two taps} -body {
+    set figures [::tolrail::figures::model [model_tables model.dat]]
+    list [near [dict get $figures ratio_high] 0.555 1e-5] [near [dict get $figures ratio_low] 0.540 1e-5]
+} -result {1 1}
+
+test model-known-times {working supply, wake-up and detection delay} -body {
+    set figures [::tolrail::figures::model [model_tables model.dat]]
+    list [near [dict get $figures vdd_work_v] 0.76 0.002] [near [dict get $figures wake_us] 1.0 0.002] \
+        [near [dict get $figures detect_us] 0.4 0.002]
+} -result {1 1 1}
+
+test model-one-rise {a rising sweep that never crosses is an error} -body {
+    ::tolrail::figures::model [model_tables model_one_rise.dat]
+} -returnCodes error -result {model: 1 rise sweeps crossed, not 2}
 # ---------------------------------------------------------------------------
 # Worst of unequal values, both orders
 # ---------------------------------------------------------------------------

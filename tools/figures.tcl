@@ -464,3 +464,121 @@ proc ::tolrail::figures::chain {tables} {
     }
     return [dict create errors $errors]
 }
+
+# ---------------------------------------------------------------------------
+# model: parameters of the real-number model
+# ---------------------------------------------------------------------------
+
+# One transient of the core alone with DONE held high (benches/model.sp).
+#   vdd_work_v  VDD on the first ramp where VBN reaches 90 percent of its
+#               value at the end of that ramp's hold
+#   wake_us     PD falling to PGOOD rising
+#   detect_us   VDD passing the middle of its 1.15 to 1.00 V step to PGOOD
+#               falling
+#   offsets     tap less VREF where PGOOD crosses half of VDD while VREF
+#               is swept, upper tap on the falling sweeps and lower tap on
+#               the rising ones. Each direction is swept at two rates, and
+#               the offset is extrapolated linearly to rate zero, which
+#               removes the comparator's lag.
+#   ratios      tap over VDD a microsecond (quiet) before those crossings
+# A crossing belongs to a sweep when VREF moves at between sweep_low and
+# sweep_high over a microsecond around it; the resets between sweeps move
+# it a hundred times faster. Sweep rates are in mV/us. The taps are read
+# ahead of the crossing, because the tap select's charge moves them while
+# PGOOD switches.
+proc ::tolrail::figures::model {tables {sweep_low 0.05} {sweep_high 1.0} {quiet 1e-6}} {
+    set table [table_of $tables model]
+    lassign [signals $table v(vdd) v(vref) v(pd) v(pgood) v(xcore.vbn) \
+        v(xcore.xdiv_tap_hi) v(xcore.xdiv_tap_lo)] \
+        times vdd vref pd pgood vbn tap_high tap_low
+    set middle [half $vdd]
+
+    # working supply
+    set peak [lindex [lsort -real $vdd] end]
+    set level_time [first_crossing $times $vdd [expr {0.999 * $peak}] rise]
+    if {$level_time eq {}} {
+        error "model: VDD never reaches its level"
+    }
+    set hold_end [first_crossing $times $pd [half $vdd] rise $level_time]
+    if {$hold_end eq {}} {
+        error "model: PD never rises after VDD reaches its level"
+    }
+    set bias [value_at $times $vbn $hold_end]
+    set working [first_crossing $times $vbn [expr {0.9 * $bias}] rise]
+    if {$working eq {} || $working > $hold_end} {
+        error "model: VBN never reaches 90 percent of its value on the ramp"
+    }
+    set vdd_work [value_at $times $vdd $working]
+
+    # wake-up
+    set release [first_crossing $times $pd [half $vdd] fall $hold_end]
+    if {$release eq {}} {
+        error "model: PD never falls"
+    }
+    set awake [first_crossing $times $pgood $middle rise $release]
+    if {$awake eq {}} {
+        error "model: PGOOD never rises after PD falls"
+    }
+
+    # detection delay
+    set step_level [expr {0.5 * (1.15 + 1.00)}]
+    set step [first_crossing $times $vdd $step_level fall $awake]
+    if {$step eq {}} {
+        error "model: VDD never steps down after the wake-up"
+    }
+    set detected [first_crossing $times $pgood $middle fall $step]
+    if {$detected eq {}} {
+        error "model: PGOOD never falls after the step"
+    }
+
+    # offsets and ratios
+    set start [expr {$detected + 1e-6}]
+    set last [expr {[lindex $times end] - 0.5e-6}]
+    set found {fall {} rise {}}
+    foreach when [crossings $times $pgood $middle either] {
+        if {$when < $start || $when > $last} {
+            continue
+        }
+        set rate [expr {([value_at $times $vref [expr {$when + 0.5e-6}]] -
+                         [value_at $times $vref [expr {$when - 0.5e-6}]]) / 1e-6}]
+        set speed [expr {1e-3 * abs($rate)}]
+        if {$speed < $sweep_low || $speed > $sweep_high} {
+            continue
+        }
+        set before [expr {$when - $quiet}]
+        set supply [value_at $times $vdd $when]
+        set reference [value_at $times $vref $when]
+        set falling [expr {[value_at $times $pgood [expr {$when - 0.2e-6}]] >
+                           [value_at $times $pgood [expr {$when + 0.2e-6}]]}]
+        if {$falling && $rate > 0} {
+            set ratio [expr {[value_at $times $tap_high $before] / [value_at $times $vdd $before]}]
+            dict lappend found fall [list $speed [expr {$ratio * $supply - $reference}] $ratio]
+        } elseif {!$falling && $rate < 0} {
+            set ratio [expr {[value_at $times $tap_low $before] / [value_at $times $vdd $before]}]
+            dict lappend found rise [list $speed [expr {$ratio * $supply - $reference}] $ratio]
+        } else {
+            error "model: PGOOD turns the wrong way on a sweep at [format %.2f [expr {1e6 * $when}]] us"
+        }
+    }
+    set figures [dict create vdd_work_v $vdd_work \
+        wake_us [expr {1e6 * ($awake - $release)}] \
+        detect_us [expr {1e6 * ($detected - $step)}]]
+    foreach direction {fall rise} tap {high low} {
+        set points [lsort -real -index 0 [dict get $found $direction]]
+        if {[llength $points] != 2} {
+            error "model: [llength $points] $direction sweeps crossed, not 2"
+        }
+        lassign $points slow fast
+        lassign $slow speed_slow offset_slow ratio_slow
+        lassign $fast speed_fast offset_fast ratio_fast
+        if {$speed_fast < 1.5 * $speed_slow} {
+            error "model: the two $direction sweeps run at nearly one rate"
+        }
+        set offset [expr {($offset_slow * $speed_fast - $offset_fast * $speed_slow) /
+                          ($speed_fast - $speed_slow)}]
+        dict set figures offset_${direction}_mv [expr {1e3 * $offset}]
+        dict set figures ratio_${tap} [expr {0.5 * ($ratio_slow + $ratio_fast)}]
+        dict set figures lag_${direction}_mv [expr {1e3 * ($offset_slow - $offset)}]
+    }
+    return $figures
+}

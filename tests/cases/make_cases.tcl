@@ -195,3 +195,95 @@ foreach time [sample_times 14e-6 2e-8 [concat $vdd_points $pd_points $pgood_poin
     lappend rows [list $time [pwl $vdd_points $time] [pwl $pd_points $time] [pwl $pgood_points $time]]
 }
 write_table wake_ramp.dat {time v(vdd) v(pd) v(pgood)} $rows
+
+# ---------------------------------------------------------------------------
+# Model: known parameters of an ideal comparator
+# ---------------------------------------------------------------------------
+
+# Taps at 0.555 and 0.540 of VDD, offsets of -1.0 mV (falling) and +0.5 mV
+# (rising), and a comparator that acts on VREF as it was 1 us earlier, so
+# that a sweep at k mV/us reads each offset k x 1 us late. VBN follows VDD
+# from 0.4 V and reaches 90 percent of 0.3 V at 0.76 V. PD is high from 7 to
+# 9 us and PGOOD rises 1 us after it falls. VDD steps from 1.15 to 1.00 V at
+# 13 us and PGOOD falls 0.4 us after the step's middle. Two falling sweeps
+# (0.4 and 0.2 mV/us) at VDD = 1.08 V and two rising ones at 1.112 V follow,
+# each with a fast reset of VREF ahead of it.
+set model_ratio_high 0.555
+set model_ratio_low  0.540
+set model_offset_fall -1.0e-3
+set model_offset_rise  0.5e-3
+set model_lag 1e-6
+
+proc model_rows {rise_sweeps} {
+    global model_ratio_high model_ratio_low model_offset_fall model_offset_rise model_lag
+    set vdd_fall 1.08
+    set vdd_rise 1.112
+    set tap_fall [expr {$model_ratio_high * $vdd_fall}]
+    set tap_rise [expr {$model_ratio_low * $vdd_rise}]
+    set vdd_points [list {0 0} {5e-6 1.2} {11e-6 1.2} {11.5e-6 1.15} {13e-6 1.15} \
+        {13.05e-6 1.00} {14e-6 1.00} [list 15e-6 $vdd_fall] [list 48e-6 $vdd_fall] \
+        [list 49e-6 $vdd_rise] [list 83e-6 $vdd_rise]]
+    set pd_points {{0 0} {7e-6 0} {7.001e-6 1} {9e-6 1} {9.001e-6 0} {83e-6 0}}
+
+    # sweeps: start, rate in V/s, start level, length
+    set fall_start [expr {$tap_fall - 2e-3}]
+    set rise_start [expr {$tap_rise + 2e-3}]
+    set sweeps [list \
+        [list fall 16e-6  0.4e3 $fall_start 10e-6] \
+        [list fall 28e-6  0.2e3 $fall_start 20e-6] \
+        [list rise 50e-6 -0.4e3 $rise_start 10e-6] \
+        [list rise 62e-6 -0.2e3 $rise_start 20e-6]]
+    set vref_points {{0 0.6} {14e-6 0.6} {15e-6 0.575}}
+    set pgood_edges {{4e-6 1} {7e-6 0} {10e-6 1} {13.425e-6 0} {15e-6 1}}
+    foreach sweep $sweeps {
+        lassign $sweep direction start rate level length
+        set stop [expr {$start + $length}]
+        lappend vref_points [list [expr {$start - 0.1e-6}] [lindex $vref_points end 1]] \
+            [list $start $level] [list $stop [expr {$level + $rate * $length}]]
+        if {$direction eq "fall"} {
+            set offset $model_offset_fall
+            set tap $tap_fall
+            set reset 0.575
+        } else {
+            set offset $model_offset_rise
+            set tap $tap_rise
+            set reset 0.625
+        }
+        set cross [expr {$start + $model_lag + ($tap - $level - $offset) / $rate}]
+        set reset_edge [list [expr {$stop + 0.7e-6}] [expr {$direction eq "fall"}]]
+        if {$direction eq "fall"} {
+            lappend pgood_edges [list $cross 0]
+        } elseif {$start < 60e-6 || $rise_sweeps == 2} {
+            lappend pgood_edges [list $cross 1]
+        }
+        if {$start == 16e-6 || $start == 50e-6} {
+            lappend pgood_edges $reset_edge
+        }
+        lappend vref_points [list [expr {$stop + 1e-6}] $reset]
+    }
+    lappend vref_points [list 83e-6 [lindex $vref_points end 1]]
+
+    # PGOOD moves over 10 ns centred on each edge
+    set share_points {{0 0}}
+    set breaks {}
+    foreach edge [lsort -real -index 0 $pgood_edges] {
+        lassign $edge time level
+        set from [lindex $share_points end 1]
+        lappend share_points [list [expr {$time - 5e-9}] $from] [list [expr {$time + 5e-9}] $level]
+    }
+    lappend share_points [list 83e-6 [lindex $share_points end 1]]
+
+    set rows {}
+    foreach time [sample_times 83e-6 1e-7 [concat $vdd_points $pd_points $vref_points $share_points]] {
+        set vdd [pwl $vdd_points $time]
+        set bias [expr {$time < 5e-6 ? 0.3 * min(1.0, max(0.0, ($vdd - 0.4) / 0.4)) : 0.3}]
+        lappend rows [list $time $vdd [pwl $vref_points $time] [expr {[pwl $pd_points $time] * $vdd}] \
+            [expr {[pwl $share_points $time] * $vdd}] $bias \
+            [expr {$model_ratio_high * $vdd}] [expr {$model_ratio_low * $vdd}]]
+    }
+    return $rows
+}
+
+set model_header {time v(vdd) v(vref) v(pd) v(pgood) v(xcore.vbn) v(xcore.xdiv_tap_hi) v(xcore.xdiv_tap_lo)}
+write_table model.dat $model_header [model_rows 2]
+write_table model_one_rise.dat $model_header [model_rows 1]
