@@ -21,16 +21,22 @@ module model_tb;
 
     // trip bench ramp (V, ns, V/ns)
     localparam real Rate     = 0.3e-6;
+    localparam real RateOut  = 1.0e-6;
+    localparam real Peak     = 1.16;
     localparam real FallTop  = 1.098;
     localparam real FallEnd  = 1.062;
+    localparam real Floor    = 1.045;
     localparam real RiseLow  = 1.096;
     localparam real RiseEnd  = 1.132;
+    localparam real Ceiling  = 1.155;
     localparam real TimeUp   = 10e3;
     localparam real Settle   = 20e3;
     localparam real FallAt   = Settle + 4e3;
     localparam real LowAt    = FallAt + (FallTop - FallEnd) / Rate;
-    localparam real RiseAt   = LowAt + 4e3;
-    localparam real EndAt    = RiseAt + (RiseEnd - RiseLow) / Rate;
+    localparam real FloorAt  = LowAt + (FallEnd - Floor) / RateOut;
+    localparam real RiseAt   = FloorAt + 4e3;
+    localparam real TopAt    = RiseAt + (RiseEnd - RiseLow) / Rate;
+    localparam real EndAt    = TopAt + (Ceiling - RiseEnd) / RateOut;
     localparam real Step     = 10.0;
 
     real  vdd;
@@ -63,12 +69,14 @@ module model_tb;
 
     // Piecewise-linear supply, as the trip bench's PWL source
     function automatic real supply(input real t);
-        if (t < TimeUp)  return 1.14 * t / TimeUp;
-        if (t < Settle)  return 1.14;
-        if (t < FallAt)  return 1.14 + (FallTop - 1.14) * (t - Settle) / (FallAt - Settle);
+        if (t < TimeUp)  return Peak * t / TimeUp;
+        if (t < Settle)  return Peak;
+        if (t < FallAt)  return Peak + (FallTop - Peak) * (t - Settle) / (FallAt - Settle);
         if (t < LowAt)   return FallTop - Rate * (t - FallAt);
-        if (t < RiseAt)  return FallEnd + (RiseLow - FallEnd) * (t - LowAt) / (RiseAt - LowAt);
-        return RiseLow + Rate * (t - RiseAt);
+        if (t < FloorAt) return FallEnd - RateOut * (t - LowAt);
+        if (t < RiseAt)  return Floor + (RiseLow - Floor) * (t - FloorAt) / (RiseAt - FloorAt);
+        if (t < TopAt)   return RiseLow + Rate * (t - RiseAt);
+        return RiseEnd + RateOut * (t - TopAt);
     endfunction
 
     initial clk = 1'b0;
@@ -101,11 +109,11 @@ module model_tb;
     // The falling trip is PGOOD's fall and the rising trip the comparator's
     // rise, ahead of the blanking.
     always @(negedge pgood)
-        if ($realtime > FallAt && $realtime < LowAt && fall_v < 0.0)
+        if ($realtime > Settle && $realtime < FloorAt && fall_v < 0.0)
             fall_v = vdd;
 
     always @(posedge dut.comp)
-        if ($realtime > LowAt && rise_v < 0.0)
+        if ($realtime > FloorAt && rise_v < 0.0)
             rise_v = vdd;
 
 endmodule

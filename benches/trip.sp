@@ -19,20 +19,31 @@ tolrail trip bench
 * high. Halving the rate on the extracted core moved the trips by 0.21 and
 * 0.23 mV at typical and by 0.14 and 0.13 mV at fast, a lag of 0.4 mV and
 * 0.3 mV.
+*
+* Past each slow window VDD runs on at 1 mV/us, down to 1.045 V and up to
+* 1.155 V, and it starts from 1.16 V, so that a trip outside the
+* specification's range still reads as a figure, not as a missing edge.
 .param rate      = 0.3
+.param rate_out  = 1.0
+.param vdd_peak  = 1.16
 .param fall_top  = 1.098
 .param fall_end  = 1.062
+.param vdd_floor = 1.045
 .param rise_low  = 1.096
 .param rise_end  = 1.132
+.param vdd_ceil  = 1.155
 .param t_up      = 10u
 .param t_settle  = 20u
 .param t_fall    = {t_settle + 4u}
 .param t_low     = {t_fall + (fall_top - fall_end) / rate * 1e-3}
-.param t_rise    = {t_low + 4u}
-.param t_end     = {t_rise + (rise_end - rise_low) / rate * 1e-3}
+.param t_floor   = {t_low + (fall_end - vdd_floor) / rate_out * 1e-3}
+.param t_rise    = {t_floor + 4u}
+.param t_top     = {t_rise + (rise_end - rise_low) / rate * 1e-3}
+.param t_end     = {t_top + (vdd_ceil - rise_end) / rate_out * 1e-3}
 
-VDD   vdd 0 pwl(0 0  {t_up} 1.14  {t_settle} 1.14  {t_fall} {fall_top}
-+               {t_low} {fall_end}  {t_rise} {rise_low}  {t_end} {rise_end})
+VDD   vdd 0 pwl(0 0  {t_up} {vdd_peak}  {t_settle} {vdd_peak}  {t_fall} {fall_top}
++               {t_low} {fall_end}  {t_floor} {vdd_floor}  {t_rise} {rise_low}
++               {t_top} {rise_end}  {t_end} {vdd_ceil})
 VREFS vref_source 0 {vref}
 RREF  vref_source vref 10k
 
@@ -59,7 +70,7 @@ XLOAD pgood_load pgood vctl 0 sg13g2_inv_1
 * a number.
 .control
 save v(vdd) v(pgood)
-tran 20n 268u 0 100n uic
+tran 20n 308u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(vdd) v(pgood)

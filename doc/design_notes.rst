@@ -593,3 +593,53 @@ that it injects 4 to 5 percent higher, at the same low-frequency gain.
 The likely path is the sinks' gate-drain capacitance, through which OUT2
 moves the sink gate that the filter holds; this was read from the two
 tables and not simulated apart.
+
+8. Model and its benches
+========================
+
+8.1 Taps read at the crossing
+-----------------------------
+
+The first model bench read the upper tap at the instant PGOOD crossed half
+of VDD and gave ratios of 0.547 and 0.545 at typical in place of 0.555 and
+0.539, with offsets of -9.2 and +5.9 mV. The ratios still gave the right
+falling trip (fall_error_mv 0.51 mV), because the offset absorbed the
+error, but they were not the divider's. While PGOOD switches, the tap
+select shares the charge of VTAP and the pair's gates with the tap it
+connects, and the divider node, at about 300 kOhm, takes longer than a
+microsecond to recover. The ratio is now read 1 us before each crossing,
+where the tap is quiet, and the offset is that ratio times VDD less VREF
+at the crossing. The ratios are then 0.5553 and 0.5394 and the offsets
+-0.43 and -0.03 mV at typical.
+
+8.2 Trapezoidal integration at wake-up
+--------------------------------------
+
+With trapezoidal integration, as in the trip bench, the model bench
+stopped at fast with "timestep too small" on node vref 0.33 us after PD
+fell, as the comparator woke. The bench now uses the configuration's Gear
+integration and ran at typical, slow and fast.
+
+8.3 Trips outside the trip bench's windows
+------------------------------------------
+
+The first circuit fault planned for the model moved the lower tap one
+unit down, to a rising trip of 1.146 V. The trip bench then gave no
+figure, because its supply rose only to 1.14 V, so PGOOD never rose
+before the falling ramp, and the bench stopped with an error rather than
+a missed row. Its windows (1.062 to 1.098 V and 1.096 to 1.132 V) lay
+inside the specification's range for the falling trip, so every trip
+outside the range read as a missing edge. The supply now starts from
+1.16 V and runs on at 1 mV/us past each window, to 1.045 V and 1.155 V.
+The figures of the clean core at typical are unchanged (1.0792 V and
+33.5 mV), and the fault reads 68.1 mV of hysteresis, a missed row.
+
+8.4 Fault by the common-centroid pattern
+----------------------------------------
+
+Moving a tap by flipping one letter of the divider's unit pattern, with
+the netlist generator moved to match, failed LVS: the routing of the row
+assumes the pattern's shape, and the flipped pattern joined two units in
+each section (24 and 34 units in series in the layout against 26 and 36
+in the netlist). The planted fault instead moves the lower tap's riser to
+the next connection of the string, which passed DRC and LVS.
