@@ -45,7 +45,7 @@ require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2
 .DELETE_ON_ERROR:
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout extract rules sim test unit signoff crossings clean
+.PHONY: all cosim logic layout extract rules sim test unit signoff crossings plots clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -154,6 +154,24 @@ $(CROSS_DIR)/%.log: all layout
 			|| echo "signoff sim exited with $$?" >> $@.part; \
 	done
 	mv $@.part $@
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+
+# The benches run at typical with signoff sim; the mismatch histogram reads
+# the values of the last whole sign-off run (make signoff). tools/plots.py
+# needs matplotlib, which nothing else uses.
+PLOT_PYTHON ?= python3
+PLOT_BENCHES := trip delay wake
+
+plots: all layout
+	$(call require,$(SIGNOFF))
+	for bench in $(PLOT_BENCHES); do \
+		$(SIGNOFF) sim signoff/tolrail.toml $$bench --corner typ --samples 0 || exit 1; \
+	done
+	$(SIGNOFF) sim benches/plots.toml current --corner typ --samples 0
+	$(PLOT_PYTHON) tools/plots.py $(BUILD)/signoff $(BUILD)/signoff/tolrail/spec/values.csv doc
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:
