@@ -35,6 +35,9 @@ COSIM_LIB   := $(COSIM_DIR)/tolrail_logic_cosim.so
 LOGIC_JSON  := $(LOGIC_DIR)/tolrail_logic.json
 LOGIC_NET   := $(LOGIC_DIR)/tolrail_logic.spice
 
+# Gate netlist of the logic benches, written by synthesis beside the JSON
+LOGIC_NETLIST ?= $(LOGIC_DIR)/tolrail_logic.v
+
 LAYOUT_DIR  := $(BUILD)/layout
 LAYOUT_SRC  := $(wildcard layout/tolrail_*.tcl) layout/gds_layers.py
 CORE_GDS    := $(LAYOUT_DIR)/tolrail_core.gds
@@ -45,7 +48,7 @@ require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2
 .DELETE_ON_ERROR:
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout extract rules sim test unit signoff crossings clean
+.PHONY: all cosim logic logic_bench layout extract rules sim test unit signoff crossings clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -114,6 +117,11 @@ rules: $(CORE_GDS)
 sim: all
 	$(call require,$(SIGNOFF))
 	$(SIGNOFF) sim signoff/tolrail.toml chain --corner typ --samples 0
+
+# Both logic benches on the RTL and on the gate netlist
+logic_bench: $(LOGIC_JSON)
+	$(call require,$(TCLSH))
+	PDK_ROOT=$(PDK_ROOT) LOGIC_NETLIST=$(LOGIC_NETLIST) $(TCLSH) tools/logic.tcl
 
 unit:
 	$(call require,$(TCLSH))

@@ -1,0 +1,5 @@
+module test_cut (Y, A);
+	output Y;
+	input A;
+	specify
+		ifnone 

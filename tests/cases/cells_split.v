@@ -1,0 +1,5 @@
+	specify
+		ifnone
+			(posedge A => (Y : A)) =
+				(0.0,0.0);
+	endspecify
