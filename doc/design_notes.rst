@@ -643,3 +643,23 @@ assumes the pattern's shape, and the flipped pattern joined two units in
 each section (24 and 34 units in series in the layout against 26 and 36
 in the netlist). The planted fault instead moves the lower tap's riser to
 the next connection of the string, which passed DRC and LVS.
+
+8.5 The model clears itself from an unknown PGOOD
+-------------------------------------------------
+
+The model selects its tap ratio with a conditional on PGOOD. While PGOOD
+is unknown at time zero, SystemVerilog gives 0.0 for that choice, so the
+comparator reads low after the detection delay and clears the blanking
+logic with no PD or COMP from the testbench. A model-level simulation
+therefore cannot show a missing clear, and the reset test applies its
+clears of the model at 100 ns, ahead of that delay. Its runs of the logic
+alone, RTL and gate netlist, start from unknown flops with no such help.
+
+8.6 Kit cell models in Icarus
+-----------------------------
+
+Icarus 13 rejects the kit's Verilog cell models ("sorry: ifnone with an
+edge-sensitive path is not supported", 68 entries). tools/logic.tcl writes
+a copy without those specify entries into its work folder. Every path
+delay in the models is 0.0, so the function is unchanged, and the flops
+and the clock-gate latch still start unknown, as the reset test needs.
