@@ -10,6 +10,7 @@ PDK_ROOT    ?= /opt/pdk
 NGSPICE     ?= ngspice
 VLNGGEN     ?= vlnggen
 YOSYS       ?= yosys
+OPENROAD    ?= openroad
 TCLSH       ?= tclsh
 SIGNOFF     ?= signoff
 MAGIC       ?= magic
@@ -19,6 +20,8 @@ STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+FLOW_HOME   ?= /opt/orfs/flow
+FLOW_CORES  ?= 3
 
 # ---------------------------------------------------------------------------
 # Sources and outputs
@@ -34,6 +37,13 @@ LOGIC_DIR   := $(BUILD)/logic
 COSIM_LIB   := $(COSIM_DIR)/tolrail_logic_cosim.so
 LOGIC_JSON  := $(LOGIC_DIR)/tolrail_logic.json
 LOGIC_NET   := $(LOGIC_DIR)/tolrail_logic.spice
+LOGIC_GATES := $(LOGIC_DIR)/tolrail_logic.v
+
+FLOW_SRC    := flow/config.mk flow/tolrail_logic.sdc flow/post_cts.tcl \
+               flow/make_tracks.tcl flow/fastroute.tcl
+FLOW_DIR    := $(BUILD)/flow
+FLOW_OUT    := $(FLOW_DIR)/results/ihp-sg13g2/tolrail_logic/base
+FLOW_FINAL  := $(FLOW_OUT)/6_final.odb
 
 LAYOUT_DIR  := $(BUILD)/layout
 LAYOUT_SRC  := $(wildcard layout/tolrail_*.tcl) layout/gds_layers.py
@@ -45,7 +55,7 @@ require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found" >&2
 .DELETE_ON_ERROR:
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout extract rules sim test unit signoff crossings clean
+.PHONY: all cosim logic flow layout extract rules sim test unit signoff crossings clean
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -55,7 +65,7 @@ all: cosim logic
 
 cosim: $(COSIM_LIB)
 
-logic: $(LOGIC_NET)
+logic: $(LOGIC_NET) $(LOGIC_GATES)
 
 # vlnggen calls verilator from PATH and always exits with status 0, so the
 # library itself is the only sign of success. It names its output after the
@@ -71,16 +81,56 @@ $(COSIM_LIB): $(COSIM_RTL)
 		echo "error: vlnggen built no library, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-# abc makes its scratch folder under TMPDIR, which must exist
-$(LOGIC_JSON): $(LOGIC_RTL) flow/synth.tcl $(LIBERTY)
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+flow: $(FLOW_FINAL)
+
+# Yosys reads a gate netlist against the Liberty and finds one clock gate
+GATE_CHECK  = read_liberty -lib $(LIBERTY); read_verilog
+ONE_GATE    = hierarchy -check -top tolrail_logic; select -assert-none t:$$*; \
+              select -assert-count 1 t:sg13g2_lgcp_1
+
+# The stock flow does not track its configuration, so every change starts a
+# clean run. abc makes its scratch folder under TMPDIR, which must exist. The
+# synthesised netlist must keep the one explicit clock gate, because
+# sg13g2_lgcp_1 is dont_use for the flow.
+$(FLOW_FINAL): $(LOGIC_RTL) $(FLOW_SRC)
+	$(call require,$(OPENROAD))
+	$(call require,$(YOSYS))
+	rm -rf $(FLOW_DIR)
+	mkdir -p $(FLOW_DIR)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath $(FLOW_DIR)) NUM_CORES=$(FLOW_CORES) > $(FLOW_DIR)/flow.log 2>&1 \
+		|| { tail -n 30 $(FLOW_DIR)/flow.log >&2; \
+		echo "error: the flow stopped, see $(FLOW_DIR)/flow.log" >&2; exit 1; }
+	$(YOSYS) -q -p '$(GATE_CHECK) $(FLOW_OUT)/1_2_yosys.v; $(ONE_GATE)'
+	@test -f $@ || { echo "error: the flow wrote no $@" >&2; exit 1; }
+
+$(FLOW_OUT)/6_final.v: $(FLOW_FINAL)
+	@test -f $@ || { echo "error: the flow wrote no $@" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Transistor view of the logic
+# ---------------------------------------------------------------------------
+
+# The final netlist holds no fill cells, since OpenROAD writes no physical-only
+# cell to Verilog, and the kit's fill subcircuits have no devices anyway
+$(LOGIC_JSON): $(FLOW_OUT)/6_final.v $(LIBERTY)
 	$(call require,$(YOSYS))
 	mkdir -p $(LOGIC_DIR)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) LOGIC_DIR=$(LOGIC_DIR) \
-		$(YOSYS) -q -l $(LOGIC_DIR)/synth.log -c flow/synth.tcl
+	$(YOSYS) -q -l $(LOGIC_DIR)/netlist.log -p '$(GATE_CHECK) $<; $(ONE_GATE); write_json $@'
 
 $(LOGIC_NET): $(LOGIC_JSON) flow/spice_netlist.tcl $(CELLS_SPICE)
 	$(call require,$(TCLSH))
-	$(TCLSH) flow/spice_netlist.tcl tolrail_logic $(LOGIC_JSON) $(CELLS_SPICE) $@
+	$(TCLSH) flow/spice_netlist.tcl tolrail_logic $(LOGIC_JSON) $(CELLS_SPICE) $@ \
+		"CLK PD COMP DONE" VDDL VSS
+
+# Gate netlist for the logic testbenches
+$(LOGIC_GATES): $(FLOW_OUT)/6_final.v
+	mkdir -p $(LOGIC_DIR)
+	cp $< $@
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -157,4 +207,4 @@ $(CROSS_DIR)/%.log: all layout
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) $(BUILD)/flow_bench

@@ -3,16 +3,18 @@
 # ---------------------------------------------------------------------------
 
 # Instance pins follow the .subckt lines of the kit's SPICE file, because its
-# pin order differs from the Liberty order that Yosys keeps.
+# pin order differs from the Liberty order that Yosys keeps. The subcircuit
+# takes its ports in the order given, followed by the two supplies.
 
 package require Tcl 8.6
 package require json
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh spice_netlist.tcl TOP NETLIST.json CELLS.spice OUT.spice"
+if {[llength $argv] != 7} {
+    puts stderr "usage: tclsh spice_netlist.tcl TOP NETLIST.json CELLS.spice OUT.spice\
+\"PORT ...\" POWER GROUND"
     exit 2
 }
-lassign $argv top json_path cells_path out_path
+lassign $argv top json_path cells_path out_path port_order power ground
 
 proc fail {message} {
     puts stderr "spice_netlist.tcl: $message"
@@ -65,22 +67,38 @@ if {![dict exists $design modules $top]} {
 }
 set module [dict get $design modules $top]
 
-# Ports name their own bits. A wide port becomes NAME_INDEX, MSB first.
+# Ports keep the names and the order given, so that the subcircuit fits the
+# macro's instance. Each must be one bit wide.
 set net_names [dict create]
-set port_list {}
+set given [dict create]
+foreach name $port_order {
+    dict set given [string tolower $name] $name
+}
 dict for {port info} [dict get $module ports] {
+    set key [string tolower $port]
+    if {![dict exists $given $key]} {
+        fail "port $port of $top is not in the port list \"$port_order\""
+    }
     set bits [dict get $info bits]
-    set width [llength $bits]
-    for {set index [expr {$width - 1}]} {$index >= 0} {incr index -1} {
-        set bit [lindex $bits $index]
-        if {![string is integer -strict $bit]} {
-            fail "port $port is tied to constant $bit"
-        }
-        set name [expr {$width == 1 ? [spice_name $port] : [spice_name ${port}_$index]}]
-        lappend port_list $name
-        if {![dict exists $net_names $bit]} {
-            dict set net_names $bit $name
-        }
+    if {[llength $bits] != 1} {
+        fail "port $port is [llength $bits] bits wide"
+    }
+    set bit [lindex $bits 0]
+    if {![string is integer -strict $bit]} {
+        fail "port $port is tied to constant $bit"
+    }
+    if {[dict exists $net_names $bit]} {
+        fail "ports [dict get $net_names $bit] and $port share one net"
+    }
+    dict set net_names $bit [dict get $given $key]
+    dict unset given $key
+}
+if {[dict size $given] > 0} {
+    fail "$top has no port [join [dict values $given] {, }]"
+}
+foreach name [list $power $ground] {
+    if {[string tolower $name] in [lmap port $port_order {string tolower $port}]} {
+        fail "supply $name is also in the port list"
     }
 }
 
@@ -126,7 +144,8 @@ proc net_of {bit} {
 # Instances
 # ---------------------------------------------------------------------------
 
-# Each instance is named after the net on its first output pin.
+# Instances keep the netlist's names, as in the layout. Cells without an
+# output, such as fill, are kept: the kit gives them empty subcircuits.
 set instances {}
 set instance_names [dict create]
 dict for {cell info} [dict get $module cells] {
@@ -135,29 +154,23 @@ dict for {cell info} [dict get $module cells] {
         fail "cell $cell has type $type, which is not in $cells_path"
     }
     set connections [dict get $info connections]
-    set directions [dict get $info port_directions]
 
-    set output_net {}
-    dict for {pin direction} $directions {
-        if {$direction eq "output" && [dict exists $connections $pin]} {
-            set output_net [net_of [lindex [dict get $connections $pin] 0]]
-            break
-        }
-    }
-    if {$output_net eq {}} {
-        fail "cell $cell ($type) drives nothing"
-    }
-    set name X$output_net
-    if {[dict exists $instance_names $name]} {
+    set name X[spice_name $cell]
+    set key [string tolower $name]
+    if {[dict exists $instance_names $key]} {
         fail "instance name $name is not unique"
     }
-    dict set instance_names $name 1
+    dict set instance_names $key 1
 
     set nodes {}
     set used {}
     foreach pin [dict get $kit_pins $type] {
-        if {$pin eq "VDD" || $pin eq "VSS"} {
-            lappend nodes $pin
+        if {$pin eq "VDD"} {
+            lappend nodes $power
+            continue
+        }
+        if {$pin eq "VSS"} {
+            lappend nodes $ground
             continue
         }
         if {![dict exists $connections $pin]} {
@@ -178,25 +191,32 @@ dict for {cell info} [dict get $module cells] {
     lappend instances [list $name $nodes $type]
 }
 
-set seen [dict create]
+# SPICE names are case-blind
+set seen [dict create [string tolower $power] 1 [string tolower $ground] 1]
 foreach name [dict values $net_names] {
-    if {[dict exists $seen $name]} {
+    set key [string tolower $name]
+    if {[dict exists $seen $key]} {
         fail "net name $name is not unique"
     }
-    dict set seen $name 1
+    dict set seen $key 1
 }
 
 # ---------------------------------------------------------------------------
 # Write
 # ---------------------------------------------------------------------------
 
+set source [file tail $json_path]
+if {[dict exists $module attributes src]} {
+    regexp {^([^:|]+)} [dict get $module attributes src] -> source
+    set source "[file tail $source] through [file tail $json_path]"
+}
+
 set lines {}
 lappend lines "* [file tail $out_path]  kit-cell netlist of $top"
-lappend lines "* Generated by flow/spice_netlist.tcl from [file tail $json_path],\
-the Yosys netlist of flow/synth.tcl. Do not edit."
+lappend lines "* Generated by flow/spice_netlist.tcl from $source. Do not edit."
 lappend lines "* Cells and pin order from [file tail $cells_path] of the PDK."
 lappend lines ""
-lappend lines ".subckt $top [join $port_list] VDD VSS"
+lappend lines ".subckt $top [join $port_order] $power $ground"
 foreach instance [lsort -index 0 $instances] {
     lassign $instance name nodes type
     lappend lines "$name [join $nodes] $type"

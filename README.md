@@ -33,8 +33,9 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file
 block has a Magic Tcl script in `layout/` that draws it from the kit's
 device generators, and `layout/tolrail_core.tcl` places and wires the six.
 The blanking logic is SystemVerilog in `rtl/`, run in ngspice as a
-Verilator model (d_cosim) or as a netlist of kit standard cells written by
-Yosys and `flow/spice_netlist.tcl`.
+Verilator model (d_cosim) or as a netlist of kit standard cells. The
+netlist is the final Verilog of the stock OpenROAD flow (`flow/`), read by
+Yosys and written as SPICE by `flow/spice_netlist.tcl`.
 
 ## 2. Results
 
@@ -106,6 +107,7 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI | every bench |
 | Verilator, through `ngspice vlnggen` | d_cosim model of the logic |
 | Yosys with read_slang | synthesis of the logic to sg13g2_stdcell |
+| OpenROAD flow scripts under `$FLOW_HOME`, OpenROAD, KLayout | place and route of the logic, its slack |
 | Magic 8.3 | layout of the core from the kit's device generators |
 | Python 3 with the `klayout` module | GDS layer step, own rule script, layout picture |
 | Tcl 8.6 with tcltest and tcllib | measurements, tests, netlist writer |
@@ -120,7 +122,8 @@ extraction itself.
 ## 5. Commands
 
 ```
-make            # build the Verilator model and the kit-cell netlist of the logic
+make            # build the Verilator model, and the logic's kit-cell netlist through the flow
+make flow       # run the stock OpenROAD flow of the logic under build/flow
 make layout     # draw the core in Magic and write build/layout/tolrail_core.gds
 make extract    # signoff extract of the core (build/extracted/tolrail_core.spice)
 make rules      # own LU.b and wide-metal spacing measurement on the core's GDS
@@ -146,8 +149,8 @@ The repository is laid out by the kind of source.
 | `rtl/` | blanking logic, clock gate and d_cosim wrapper |
 | `benches/` | ngspice decks, one for each bench, and the crossings configuration |
 | `layout/` | Magic scripts of the blocks and the core, GDS layer step, rule script, renderer |
-| `tools/` | Tcl measurement package, post script, corner and crossings tables |
+| `tools/` | Tcl measurement package, post script, flow bench, corner and crossings tables |
 | `tests/` | tcltest files, the rule-script tests, synthetic cases and planted faults |
-| `flow/` | Yosys synthesis and the kit-cell netlist writer |
+| `flow/` | OpenROAD flow configuration, SDC and the kit-cell netlist writer |
 | `signoff/` | configurations, the specification's limits and the pending list |
 | `doc/` | design review table, design notes, crossings table, layout picture |
