@@ -663,3 +663,26 @@ edge-sensitive path is not supported", 68 entries). tools/logic.tcl writes
 a copy without those specify entries into its work folder. Every path
 delay in the models is 0.0, so the function is unchanged, and the flops
 and the clock-gate latch still start unknown, as the reset test needs.
+
+9. Logic flow
+=============
+
+9.1 Load on DONE
+----------------
+
+The SDC's first output load on DONE, 20 fF, lay below the real load of
+about 28 fF: 20.1 fF of extracted core wiring, the macro's 5 fF wire and
+about 2.9 fF of gate, the last estimated from the kit's oxide thickness
+and the W and L of the two transistors on DONE. The flow bench, which
+compares the two, stopped with an error. The bound is now 40 fF, and the
+slacks did not change in their fourth digit.
+
+9.2 Enabled current with the routed netlist
+-------------------------------------------
+
+With the flow's final netlist in place of the Yosys netlist, the supply
+bench read 3.19 uA enabled at typical in place of 2.71 uA, and 5.45 nA in
+power-down, unchanged. The routed netlist holds 11 sg13g2_buf_4 of the
+clock tree and hold repair and 3 port buffers. The tree ahead of the clock
+gate keeps toggling at 2 MHz once DONE is set, which is the likely share;
+this was not separated by simulation.
