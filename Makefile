@@ -218,7 +218,7 @@ $(CROSS_DIR)/%.log: all layout
 # ---------------------------------------------------------------------------
 
 # The benches run at typical with signoff sim; the mismatch histogram reads
-# the values of the last whole sign-off run (make signoff). tools/plots.py
+# the trip samples of the last whole sign-off run (make signoff). tools/plots.py
 # needs matplotlib, which nothing else uses.
 PLOT_PYTHON ?= python3
 PLOT_BENCHES := trip delay wake
@@ -229,7 +229,7 @@ plots: all layout
 		$(SIGNOFF) sim signoff/tolrail.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
 	$(SIGNOFF) sim benches/plots.toml current --corner typ --samples 0
-	$(PLOT_PYTHON) tools/plots.py $(BUILD)/signoff $(BUILD)/signoff/tolrail/spec/values.csv doc
+	$(PLOT_PYTHON) tools/plots.py $(BUILD)/signoff $(BUILD)/signoff/tolrail/spec/trip doc
 
 # signoff keeps its runs under build/signoff, so clean leaves them alone
 clean:

@@ -373,6 +373,15 @@ at typical, slow and fast), inside the specification's limits. Sigma is
 netlist with four fewer devices, and the cause of the difference was not
 traced.
 
+In the clean-clone CI run of 6b09c9b, with the trip bench running on past
+its windows (section 8.3), 6 of 300 runs failed in the same way (typical
+samples 52, 90 and 97, slow samples 5, 40 and 85), each at a trip: four
+on the falling ramp between 1.074 and 1.080 V and two on the rising ramp
+at 1.114 V. The 294 that ended give mean less and plus three sigma from
+1.0690 V to 1.0900 V (sigma 2.86, 2.88 and 2.77 mV at typical, slow and
+fast). Whether the longer ramp or the chance of the draw raised the count
+from 2 to 6 was not traced.
+
 In the earlier run, the 291 runs that ended give a falling trip of mean
 1.07885 V and sigma 2.36 mV at typical, 1.07702 V and 2.41 mV at slow, and
 1.08131 V and 2.21 mV at fast. Mean less and plus three sigma span 1.0698 V to

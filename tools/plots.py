@@ -3,14 +3,14 @@
 # plots.py  datasheet plots from bench output
 # ---------------------------------------------------------------------------
 #
-# Usage: python3 tools/plots.py RUNS VALUES OUT
+# Usage: python3 tools/plots.py RUNS TRIPS OUT
 #   RUNS    folder holding the signoff sim runs (build/signoff)
-#   VALUES  values.csv of a whole sign-off run with its mismatch samples
+#   TRIPS   trip bench folder of a whole sign-off run, with its mismatch
+#           samples (build/signoff/tolrail/spec/trip)
 #   OUT     folder for the PNG files (doc)
 # Reads the typical runs of the trip, delay, wake and current benches.
 # Needs matplotlib, which only this script uses.
 
-import csv
 import os
 import re
 import sys
@@ -69,25 +69,28 @@ def bench_table(runs, config, bench):
     return table, path
 
 
-def mismatch_trips(path):
-    """Falling trips of the mismatch samples, by corner."""
-    if not os.path.isfile(path):
-        fail("cannot read %s (run make signoff first)" % path)
+def mismatch_trips(folder):
+    """Falling trips of the mismatch samples by corner, from each sample's
+    post output. A sample whose run gave no figure is counted apart."""
+    if not os.path.isdir(folder):
+        fail("no folder %s (run make signoff first)" % folder)
     trips = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") != "falling_trip_mismatch":
-                continue
-            match = re.match(r"(\w+) sample \d+$", row.get("where", ""))
-            if not match:
-                fail("%s: unknown place '%s'" % (path, row.get("where")))
-            try:
-                trips.setdefault(match.group(1), []).append(float(row["value"]))
-            except ValueError:
-                continue
+    missing = {}
+    for name in sorted(os.listdir(folder)):
+        match = re.match(r"(\w+)_sample_\d+$", name)
+        if not match:
+            continue
+        corner = match.group(1)
+        path = os.path.join(folder, name, "post.log")
+        text = open(path).read() if os.path.isfile(path) else ""
+        found = re.search(r"^fall_v = (\S+)$", text, re.M)
+        if found:
+            trips.setdefault(corner, []).append(float(found.group(1)))
+        else:
+            missing[corner] = missing.get(corner, 0) + 1
     if not trips:
-        fail("%s holds no falling_trip_mismatch samples" % path)
-    return trips
+        fail("%s holds no mismatch sample with a falling trip" % folder)
+    return trips, missing
 
 
 # ---------------------------------------------------------------------------
@@ -139,19 +142,22 @@ def waveforms(runs, out):
     save(figure, out, "waveforms.png")
 
 
-def histogram(values, out):
-    trips = mismatch_trips(values)
+def histogram(folder, out):
+    trips, missing = mismatch_trips(folder)
     figure, axes = plt.subplots(figsize=SIZE)
     bins = [TRIP_LOW - 0.005 + 0.001 * index for index in range(61)]
     for corner in sorted(trips):
-        axes.hist(trips[corner], bins=bins, histtype="step",
-                  label="%s (%d runs)" % (corner, len(trips[corner])))
+        label = "%s (%d runs" % (corner, len(trips[corner]))
+        if missing.get(corner):
+            label += ", %d without a figure" % missing[corner]
+        axes.hist(trips[corner], bins=bins, histtype="step", label=label + ")")
     for limit in (TRIP_LOW, TRIP_HIGH):
         axes.axvline(limit, color="black", linestyle=":")
     axes.set_xlabel("falling trip (V)")
     axes.set_ylabel("runs")
     axes.set_title("Falling trip with mismatch, extracted core")
-    axes.legend(loc="upper right")
+    axes.set_ylim(0, 1.6 * axes.get_ylim()[1])
+    axes.legend(loc="upper left", fontsize="small")
     save(figure, out, "trip_histogram.png")
 
 
@@ -178,14 +184,14 @@ def save(figure, out, name):
 
 def main(arguments):
     if len(arguments) != 3:
-        fail("usage: python3 tools/plots.py RUNS VALUES OUT")
-    runs, values, out = arguments
+        fail("usage: python3 tools/plots.py RUNS TRIPS OUT")
+    runs, trips, out = arguments
     if not os.path.isdir(out):
         fail("no folder %s" % out)
     hysteresis(runs, out)
     waveforms(runs, out)
     current(runs, out)
-    histogram(values, out)
+    histogram(trips, out)
 
 
 if __name__ == "__main__":
