@@ -39,39 +39,51 @@ Yosys and written as SPICE by `flow/spice_netlist.tcl`.
 
 ## 2. Results
 
+The datasheet (`doc/datasheet.rst`) gives every figure with its limit,
+the model and its agreement, the logic's bench and flow, and the plots.
 The table below holds the figures of the clean-clone CI run of commit
-e2735e6 (`make test` with an empty HOME, 26 December 2026), read from
+6b09c9b (`.ci/run` with an empty HOME, 26 December 2026), read from
 `build/signoff/tolrail/spec/values.csv`, the trip bench's run folders and
-the report. Rows marked "extracted" ran the core's extraction (each run
-folder's netlist starts "tolrail_core, extracted by Magic"); signoff labels
-every row "on the schematic" because the benches also hold kit cells
-simulated from their SPICE. Rows marked "block" ran a block's own
-schematic. A dash means that the specification does not give the row at
-that corner.
+the command benches' logs. Rows marked "extracted" ran the core's
+extraction with the flow's netlist of kit cells for the logic; signoff
+labels those rows "on the schematic" because the benches also hold kit
+cells simulated from their SPICE. Rows marked "block" ran a block's own
+schematic, "model" the real-number model, and "logic" the logic's
+benches and flow. A dash means that the specification does not give the
+row at that corner.
 
 | row | typ | slow | fast | limit | netlist |
 |-----|-----|------|------|-------|---------|
 | falling_trip (V) | 1.0792 | 1.0775 | 1.0815 | 1.055 to 1.105 | extracted |
-| falling_trip_mismatch, mean less and plus 3 sigma (V) | 1.0709 to 1.0878 | 1.0691 to 1.0862 | 1.0733 to 1.0900 | 1.055 to 1.105 | extracted, 298 of 300 runs |
-| hysteresis (mV) | 33.5 | 34.4 | 33.1 | 20 to 45 (stretch 25 to 35) | extracted |
+| falling_trip_mismatch, mean less and plus 3 sigma (V) | 1.0707 to 1.0879 | 1.0690 to 1.0863 | 1.0734 to 1.0900 | 1.055 to 1.105 | extracted, 294 of 300 runs |
+| hysteresis (mV) | 33.5 | 34.3 | 33.0 | 20 to 45 (stretch 25 to 35) | extracted |
 | no_chatter (edges) | 1 | 1 | 1 | exactly 1 | block |
 | low_voltage_yield (of VDD, worst of 50) | - | 2.7e-4 | - | at most 0.10 | extracted |
 | tail_saturation (mV) | - | 274.7 | - | at least 80 | block |
 | detection_delay (us) | 0.41 | 0.70 | 0.24 | at most 2.0 | extracted |
 | wake_up (us) | 4.75 | 5.75 | 4.25 | at most 7.0 | extracted |
-| wake_low (of VDD) | 0.018 | 0.010 | 0.017 | at most 0.10 | extracted |
+| wake_low (of VDD) | 0.013 | 0.008 | 0.019 | at most 0.10 | extracted |
 | bias_startup_pd (us) | 0.22 | 0.28 | 0.18 | at most 3.0 | block |
 | bias_startup_ramp (us) | 0.004 | 0.007 | 0.018 | at most 3.0 | block |
-| enabled_current (uA) | 2.71 | - | - | at most 8 | extracted |
-| power_down_current (nA) | 5.4 (stretch) | - | 47.1 | at most 100 (stretch 20 at typ) | extracted |
+| enabled_current (uA) | 3.19 | - | - | at most 8 | extracted |
+| power_down_current (nA) | 5.45 (stretch) | - | 47.1 | at most 100 (stretch 20 at typ) | extracted |
 | function (errors) | 0 | 0 | 0 | 0 | extracted |
+| model_agreement (mV) | +0.40 | +0.46 | +0.37 | -4 to +4 | model against extracted |
+| logic_bench (failures) | 0 | - | - | 0 | logic |
+| logic_reset (unknown outputs) | 0 | - | - | 0 | logic |
+| flow_violations | 0 | - | - | 0 | logic |
+| flow setup and hold slack at slow (ns) | 398.70 and 0.275 | - | - | at least 0 | logic |
+| flow setup and hold slack at fast (ns) | 399.44 and 0.117 | - | - | at least 0 | logic |
 | core_falling_trip (V), analog configuration | 1.0792 | 1.0775 | 1.0815 | 1.055 to 1.105 | extracted |
 
-The falling trip over mismatch is open because 2 of its 300 runs stopped
-in ngspice (design notes, section 4.9). The Schmitt thresholds at typical
-are VH 0.697 V and VL 0.398 V against hand values of 0.778 V and 0.328 V
-(`signoff sim signoff/tolrail.toml schmitt --corner typ` on commit
-bbd6f55, block schematic). The crossing runs are in `doc/crossings.rst`.
+The falling trip over mismatch is open because 6 of its 300 runs stopped
+in ngspice (design notes, section 4.9). The flow's slacks are those of
+OpenSTA on the final layout with one corner's Liberty loaded at a time and
+a 5 percent derate. Every planted fault (four in all) was caught in the
+same run. The Schmitt thresholds at typical are VH 0.697 V and VL 0.398 V
+against hand values of 0.778 V and 0.328 V (`signoff sim
+signoff/tolrail.toml schmitt --corner typ` on commit bbd6f55, block
+schematic). The crossing runs are in `doc/crossings.rst`.
 
 ## 3. Layout
 
@@ -106,11 +118,13 @@ The project needs these tools on the machine:
 | `signoff` | sign-off of every specification row (`signoff help`) |
 | ngspice 45 with OSDI | every bench |
 | Verilator, through `ngspice vlnggen` | d_cosim model of the logic |
-| Yosys with read_slang | synthesis of the logic to sg13g2_stdcell |
+| Yosys with read_slang | reads the flow's netlist for the SPICE writer |
+| Icarus Verilog 13 | model, logic bench and reset test |
 | OpenROAD flow scripts under `$FLOW_HOME`, OpenROAD, KLayout | place and route of the logic, its slack |
 | Magic 8.3 | layout of the core from the kit's device generators |
 | Python 3 with the `klayout` module | GDS layer step, own rule script, layout picture |
 | Tcl 8.6 with tcltest and tcllib | measurements, tests, netlist writer |
+| Python 3 with matplotlib, outside CI | datasheet plots (`make plots`) |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, standard cells, Magic technology |
 
 `signoff` is the project's sign-off. The last line of its report is the
@@ -124,20 +138,25 @@ extraction itself.
 ```
 make            # build the Verilator model, and the logic's kit-cell netlist through the flow
 make flow       # run the stock OpenROAD flow of the logic under build/flow
+make logic_bench  # logic bench and reset test in Icarus
 make layout     # draw the core in Magic and write build/layout/tolrail_core.gds
 make extract    # signoff extract of the core (build/extracted/tolrail_core.spice)
 make rules      # own LU.b and wide-metal spacing measurement on the core's GDS
 make sim        # run the chain bench at typical and print its figures
 make test       # tcltest and rule-script tests, rules, then signoff run on every configuration
 make crossings  # outside CI: each block's shortest bench at the crossing corners
+make plots      # outside CI: datasheet plots from typical runs and the last sign-off run
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-The last run of `.ci/run`, on a clean clone of commit e2735e6 with an
-empty HOME on this machine's 8 cores, took 1117 s (19 minutes) for `make
-test` and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the
-drawn core. The chain bench, about ten minutes a corner, is the longest
-run; the chain, wake, supply, delay and ramp benches use the KLU solver.
+The run of `.ci/run` on a clean clone of commit 6b09c9b, with an empty
+HOME on this machine's 8 cores, took 1906 s (32 minutes) for `make test`
+and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
+core. The chain bench, with the flow's routed netlist of the logic, took
+about 21 minutes a corner and set the run's length, since it started
+seven minutes after the others; the benches with the transistor logic
+are now listed first. The chain, wake, supply, delay and ramp benches use
+the KLU solver.
 
 ## 6. Files
 
@@ -147,10 +166,11 @@ The repository is laid out by the kind of source.
 |--------|---------|
 | `cells/` | block subcircuits, the core and the macro netlists |
 | `rtl/` | blanking logic, clock gate and d_cosim wrapper |
-| `benches/` | ngspice decks, one for each bench, and the crossings configuration |
+| `model/` | real-number SystemVerilog model of the macro |
+| `benches/` | ngspice decks, SystemVerilog testbenches, the crossings and plots configurations |
 | `layout/` | Magic scripts of the blocks and the core, GDS layer step, rule script, renderer |
-| `tools/` | Tcl measurement package, post script, flow bench, corner and crossings tables |
+| `tools/` | Tcl measurement package, post script, model, logic and flow benches, tables, plot script |
 | `tests/` | tcltest files, the rule-script tests, synthetic cases and planted faults |
 | `flow/` | OpenROAD flow configuration, SDC and the kit-cell netlist writer |
 | `signoff/` | configurations, the specification's limits and the pending list |
-| `doc/` | design review table, design notes, crossings table, layout picture |
+| `doc/` | datasheet and its plots, design review table, design notes, crossings table |
