@@ -151,7 +151,9 @@ benches of commit 6b09c9b, extracted core).
 
 .. image:: hysteresis.png
 
-The falling trip over mismatch is plotted below from the same CI run.
+The falling trip over mismatch is plotted below from the trip samples of
+the same CI run. Every plot of this datasheet except the layout is
+written by tools/plots.py, and the layout picture by layout/render.py.
 
 .. image:: trip_histogram.png
 
