@@ -149,14 +149,15 @@ make plots      # outside CI: datasheet plots from typical runs and the last sig
 ```
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
-The run of `.ci/run` on a clean clone of commit 6b09c9b, with an empty
-HOME on this machine's 8 cores, took 1906 s (32 minutes) for `make test`
+The run of `.ci/run` on a clean clone of commit ff20e85, with an empty
+HOME on this machine's 8 cores, took 1928 s (32 minutes) for `make test`
 and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
-core. The chain bench, with the flow's routed netlist of the logic, took
-about 21 minutes a corner and set the run's length, since it started
-seven minutes after the others; the benches with the transistor logic
-are now listed first. The chain, wake, supply, delay and ramp benches use
-the KLU solver.
+core, with every figure equal to those of the run of 6b09c9b in section
+2 (the two values tables are identical). The chain bench, with the flow's
+routed netlist of the logic, took about 21 minutes a corner and sets the
+run's length, since signoff starts it after the 300 trip samples, about
+eight minutes in, although the configuration lists it first. The chain,
+wake, supply, delay and ramp benches use the KLU solver.
 
 ## 6. Files
 
