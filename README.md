@@ -152,8 +152,8 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 The run of `.ci/run` on a clean clone of commit ff20e85, with an empty
 HOME on this machine's 8 cores, took 1928 s (32 minutes) for `make test`
 and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
-core, with every figure equal to those of the run of 6b09c9b in section
-2 (the two values tables are identical). The chain bench, with the flow's
+core. Every row's figure equals that of the run of 6b09c9b in section
+2, and the same six trip samples gave no figure. The chain bench, with the flow's
 routed netlist of the logic, took about 21 minutes a corner and sets the
 run's length, since signoff starts it after the 300 trip samples, about
 eight minutes in, although the configuration lists it first. The chain,
