@@ -197,22 +197,28 @@ proc ::tolrail::figures::ramp {tables {low 0.7} {high 1.05}} {
 # delay: detect_us
 # ---------------------------------------------------------------------------
 
-# From VDD passing the middle of its step to PGOOD crossing half of VDD.
-proc ::tolrail::figures::delay {tables {upper 1.15} {lower 1.00}} {
-    set table [table_of $tables delay]
-    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
-    set step [first_crossing $times $vdd [expr {0.5 * ($upper + $lower)}] fall]
+# From VDD passing the middle of its step down after time after to PGOOD
+# crossing half of VDD, in seconds. Returns the step's time and the delay.
+proc ::tolrail::figures::step_delay {bench times vdd pgood {after -Inf} {upper 1.15} {lower 1.00}} {
+    set step [first_crossing $times $vdd [expr {0.5 * ($upper + $lower)}] fall $after]
     if {$step eq {}} {
-        error "delay: VDD never steps down"
+        error "$bench: VDD never steps down"
     }
     if {[value_at $times $pgood $step] < 0.5 * [value_at $times $vdd $step]} {
-        error "delay: PGOOD is already low when VDD steps"
+        error "$bench: PGOOD is already low when VDD steps"
     }
     set fall [first_crossing $times $pgood [half $vdd] fall $step]
     if {$fall eq {}} {
-        error "delay: PGOOD never fell after the step"
+        error "$bench: PGOOD never fell after the step"
     }
-    return [dict create detect_us [expr {1e6 * ($fall - $step)}]]
+    return [list $step [expr {$fall - $step}]]
+}
+
+proc ::tolrail::figures::delay {tables} {
+    set table [table_of $tables delay]
+    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
+    lassign [step_delay delay $times $vdd $pgood] step seconds
+    return [dict create detect_us [expr {1e6 * $seconds}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -521,15 +527,8 @@ proc ::tolrail::figures::model {tables {sweep_low 0.05} {sweep_high 1.0} {quiet 
     }
 
     # detection delay
-    set step_level [expr {0.5 * (1.15 + 1.00)}]
-    set step [first_crossing $times $vdd $step_level fall $awake]
-    if {$step eq {}} {
-        error "model: VDD never steps down after the wake-up"
-    }
-    set detected [first_crossing $times $pgood $middle fall $step]
-    if {$detected eq {}} {
-        error "model: PGOOD never falls after the step"
-    }
+    lassign [step_delay model $times $vdd $pgood $awake] step detect
+    set detected [expr {$step + $detect}]
 
     # offsets and ratios
     set start [expr {$detected + 1e-6}]
@@ -562,7 +561,7 @@ proc ::tolrail::figures::model {tables {sweep_low 0.05} {sweep_high 1.0} {quiet 
     }
     set figures [dict create vdd_work_v $vdd_work \
         wake_us [expr {1e6 * ($awake - $release)}] \
-        detect_us [expr {1e6 * ($detected - $step)}]]
+        detect_us [expr {1e6 * $detect}]]
     foreach direction {fall rise} tap {high low} {
         set points [lsort -real -index 0 [dict get $found $direction]]
         if {[llength $points] != 2} {
