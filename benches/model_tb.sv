@@ -2,9 +2,10 @@
 // model_tb.sv  trip ramp of the real-number model
 // ---------------------------------------------------------------------------
 
-// The supply follows the trip bench's ramp, so the model's falling trip
-// is compared with the transistors' at the same rate. The model command
-// sets every parameter of the model with -P.
+// The supply replays the trip bench's VDD from RampFile (time in ns and
+// VDD in V, one sample a line), so the model's falling trip is compared
+// with the transistors' on the same ramp. The model command writes that
+// file from the trip bench's table and sets every parameter with -P.
 
 `timescale 1ns / 1ps
 
@@ -19,25 +20,12 @@ module model_tb;
     parameter real WakeTime    = 750.0;
     parameter real VddWork     = 0.70;
 
-    // trip bench ramp (V, ns, V/ns)
-    localparam real Rate     = 0.3e-6;
-    localparam real RateOut  = 1.0e-6;
-    localparam real Peak     = 1.16;
-    localparam real FallTop  = 1.098;
-    localparam real FallEnd  = 1.062;
-    localparam real Floor    = 1.045;
-    localparam real RiseLow  = 1.096;
-    localparam real RiseEnd  = 1.132;
-    localparam real Ceiling  = 1.155;
-    localparam real TimeUp   = 10e3;
-    localparam real Settle   = 20e3;
-    localparam real FallAt   = Settle + 4e3;
-    localparam real LowAt    = FallAt + (FallTop - FallEnd) / Rate;
-    localparam real FloorAt  = LowAt + (FallEnd - Floor) / RateOut;
-    localparam real RiseAt   = FloorAt + 4e3;
-    localparam real TopAt    = RiseAt + (RiseEnd - RiseLow) / Rate;
-    localparam real EndAt    = TopAt + (Ceiling - RiseEnd) / RateOut;
-    localparam real Step     = 10.0;
+    // ramp samples, and the times after which each trip is taken (ns)
+    parameter string RampFile = "";
+    parameter real   FallFrom = 0.0;
+    parameter real   RiseFrom = 0.0;
+
+    localparam real Step = 10.0;
 
     real  vdd;
     real  vref;
@@ -67,31 +55,38 @@ module model_tb;
     // Stimulus
     // -----------------------------------------------------------------------
 
-    // Piecewise-linear supply, as the trip bench's PWL source
-    function automatic real supply(input real t);
-        if (t < TimeUp)  return Peak * t / TimeUp;
-        if (t < Settle)  return Peak;
-        if (t < FallAt)  return Peak + (FallTop - Peak) * (t - Settle) / (FallAt - Settle);
-        if (t < LowAt)   return FallTop - Rate * (t - FallAt);
-        if (t < FloorAt) return FallEnd - RateOut * (t - LowAt);
-        if (t < RiseAt)  return Floor + (RiseLow - Floor) * (t - FloorAt) / (RiseAt - FloorAt);
-        if (t < TopAt)   return RiseLow + Rate * (t - RiseAt);
-        return RiseEnd + RateOut * (t - TopAt);
-    endfunction
-
     initial clk = 1'b0;
     always #250 clk = ~clk;
 
+    // Linear between samples, as ngspice's PWL source between its corners
     initial begin
+        integer ramp;
+        real    t0, v0, t1, v1;
         pd     = 1'b0;
         vref   = Vref;
         vdd    = 0.0;
         fall_v = -1.0;
         rise_v = -1.0;
-        while ($realtime < EndAt) begin
-            #(Step);
-            vdd = supply($realtime);
+        ramp = $fopen(RampFile, "r");
+        if (ramp == 0) begin
+            $display("error: model_tb: cannot read the ramp file '%s'", RampFile);
+            $fatal(1);
         end
+        t0 = 0.0;
+        v0 = 0.0;
+        while ($fscanf(ramp, "%f %f\n", t1, v1) == 2) begin
+            if (t1 > t0) begin
+                while ($realtime + Step <= t1) begin
+                    #(Step);
+                    vdd = v0 + (v1 - v0) * ($realtime - t0) / (t1 - t0);
+                end
+                #(t1 - $realtime);
+            end
+            vdd = v1;
+            t0  = t1;
+            v0  = v1;
+        end
+        $fclose(ramp);
         if (fall_v < 0.0 || rise_v < 0.0) begin
             $display("error: model_tb: the model did not trip on both ramps");
             $fatal(1);
@@ -109,11 +104,11 @@ module model_tb;
     // The falling trip is PGOOD's fall and the rising trip the comparator's
     // rise, ahead of the blanking.
     always @(negedge pgood)
-        if ($realtime > Settle && $realtime < FloorAt && fall_v < 0.0)
+        if ($realtime > FallFrom && $realtime < RiseFrom && fall_v < 0.0)
             fall_v = vdd;
 
     always @(posedge dut.comp)
-        if ($realtime > FloorAt && rise_v < 0.0)
+        if ($realtime > RiseFrom && rise_v < 0.0)
             rise_v = vdd;
 
 endmodule

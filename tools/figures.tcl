@@ -81,24 +81,15 @@ proc ::tolrail::figures::release {bench times vdd pd} {
 # trip: fall_v, hyst_mv
 # ---------------------------------------------------------------------------
 
-# One transient: VDD rises from 0 V to its highest level, holds, falls slowly
-# to its lowest level and rises slowly again. The falling trip is VDD where
-# PGOOD crosses half of VDD downwards on the falling ramp, the rising trip
-# where it crosses upwards on the final ramp. Each ramp must start with
-# PGOOD at one rail, cross once, and reach the other rail within
-# settle_band of VDD after the crossing; a PGOOD that stops between the
-# rails (the tap-select loop's middle state) gives no trip.
-proc ::tolrail::figures::trip {tables} {
-    variable rail_fraction
-    variable settle_band
-    set table [table_of $tables trip]
-    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
-
+# Sample indices where the trip bench's falling ramp starts (the last
+# sample at VDD's highest level) and where it turns to rise (the lowest
+# sample after that).
+proc ::tolrail::figures::trip_ramps {vdd} {
     set peak [lindex [lsort -real $vdd] end]
     set fall_start {}
     set low_index {}
     set low_value Inf
-    for {set index 0} {$index < [llength $times]} {incr index} {
+    for {set index 0} {$index < [llength $vdd]} {incr index} {
         set supply [lindex $vdd $index]
         if {$supply == $peak} {
             set fall_start $index
@@ -113,6 +104,22 @@ proc ::tolrail::figures::trip {tables} {
     if {[lindex $vdd end] <= $low_value} {
         error "trip: VDD never rises after its falling ramp"
     }
+    return [list $fall_start $low_index]
+}
+
+# One transient: VDD rises from 0 V to its highest level, holds, falls slowly
+# to its lowest level and rises slowly again. The falling trip is VDD where
+# PGOOD crosses half of VDD downwards on the falling ramp, the rising trip
+# where it crosses upwards on the final ramp. Each ramp must start with
+# PGOOD at one rail, cross once, and reach the other rail within
+# settle_band of VDD after the crossing; a PGOOD that stops between the
+# rails (the tap-select loop's middle state) gives no trip.
+proc ::tolrail::figures::trip {tables} {
+    variable rail_fraction
+    variable settle_band
+    set table [table_of $tables trip]
+    lassign [signals $table v(vdd) v(pgood)] times vdd pgood
+    lassign [trip_ramps $vdd] fall_start low_index
 
     set ramps [list fall $fall_start $low_index rise $low_index [expr {[llength $times] - 1}]]
     foreach {direction first last} $ramps {

@@ -6,9 +6,11 @@
 # Usage: tclsh tools/model.tcl, from the project root, under signoff. Runs
 # the model and trip benches on $SIGNOFF_NETLIST at the corner of
 # $SIGNOFF_HEADER, runs the model with the parameters found on the trip
-# bench's ramp in Icarus, and prints every figure as "name = value".
+# bench's own VDD in Icarus, and prints every figure as "name = value".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools figures.tcl]
 
 # ngspice and vvp get a time-out each, so a run that hangs fails
 set spice_timeout  600
@@ -128,14 +130,32 @@ proc simulate {name} {
 # Model run
 # ---------------------------------------------------------------------------
 
+# The trip bench's VDD as the model's ramp, in ns and V, with the times at
+# which its falling and rising ramps start
+proc write_ramp {table path} {
+    lassign [::tolrail::figures::signals $table v(vdd)] times vdd
+    lassign [::tolrail::figures::trip_ramps $vdd] fall_start low_index
+    set channel [open $path w]
+    foreach time $times supply $vdd {
+        puts $channel [format "%.6f %.9f" [expr {1e9 * $time}] $supply]
+    }
+    close $channel
+    return [list [expr {1e9 * [lindex $times $fall_start]}] [expr {1e9 * [lindex $times $low_index]}]]
+}
+
 # Times in the model are in ns
 proc run_model {parameters} {
     global root model_timeout
     set folder [file join [environment SIGNOFF_DIR] model_tb]
     file delete -force $folder
     file mkdir $folder
+    set ramp [file join $folder ramp.txt]
+    set table [::tolrail::measure::read_table [file join [environment SIGNOFF_DIR] trip trip.dat]]
+    lassign [write_ramp $table $ramp] fall_from rise_from
+    dict set parameters FallFrom $fall_from
+    dict set parameters RiseFrom $rise_from
     set image [file join $folder model_tb.vvp]
-    set overrides {}
+    set overrides [list "-Pmodel_tb.RampFile=\"$ramp\""]
     dict for {name value} $parameters {
         lappend overrides -Pmodel_tb.$name=$value
     }
@@ -164,7 +184,7 @@ if {![string is double -strict $vref]} {
 
 set blocks [simulate model]
 need $blocks "the model bench" vdd_work_v wake_us detect_us offset_fall_mv offset_rise_mv \
-    ratio_high ratio_low
+    lag_fall_mv lag_rise_mv ratio_high ratio_low
 set transistors [simulate trip]
 need $transistors "the trip bench" fall_v rise_v
 
