@@ -45,8 +45,8 @@ FLOW_DIR    := $(BUILD)/flow
 FLOW_OUT    := $(FLOW_DIR)/results/ihp-sg13g2/tolrail_logic/base
 FLOW_FINAL  := $(FLOW_OUT)/6_final.odb
 
-# Gate netlist of the logic benches, written by synthesis beside the JSON
-LOGIC_NETLIST ?= $(LOGIC_DIR)/tolrail_logic.v
+# Gate netlist of the logic benches, the flow's final netlist by default
+LOGIC_NETLIST ?= $(LOGIC_GATES)
 
 LAYOUT_DIR  := $(BUILD)/layout
 LAYOUT_SRC  := $(wildcard layout/tolrail_*.tcl) layout/gds_layers.py
@@ -169,7 +169,7 @@ sim: all
 	$(SIGNOFF) sim signoff/tolrail.toml chain --corner typ --samples 0
 
 # Both logic benches on the RTL and on the gate netlist
-logic_bench: $(LOGIC_GATES)
+logic_bench: $(LOGIC_NETLIST)
 	$(call require,$(TCLSH))
 	PDK_ROOT=$(PDK_ROOT) LOGIC_NETLIST=$(LOGIC_NETLIST) $(TCLSH) tools/logic.tcl
 
