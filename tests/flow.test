@@ -18,6 +18,18 @@ proc near {value expected tolerance} {
 }
 
 # ---------------------------------------------------------------------------
+# Corner Liberty
+# ---------------------------------------------------------------------------
+
+test corners-known {each corner's Liberty file from the configuration} -body {
+    ::tolrail::flow::corner_libraries [case flow_config.mk]
+} -result {slow slow_case.lib fast fast_case.lib}
+
+test corners-missing {a configuration without the fast corner is an error} -body {
+    ::tolrail::flow::corner_libraries [case flow_config_one_corner.mk]
+} -returnCodes error -match glob -result {*FAST_LIB_FILES 0 times*}
+
+# ---------------------------------------------------------------------------
 # Route violations
 # ---------------------------------------------------------------------------
 

@@ -14,12 +14,6 @@ namespace eval ::tolrail::flow {
     variable design tolrail_logic
     variable stage  ihp-sg13g2/tolrail_logic/base
 
-    # Corner Liberty, as the flow's CORNERS read them
-    variable corners {
-        slow sg13g2_stdcell_slow_1p08V_125C.lib
-        fast sg13g2_stdcell_fast_1p32V_m40C.lib
-    }
-
     # Gate capacitance of the thin-oxide devices: 3.9 eps0 over the kit
     # model's 2.24 nm oxide, and 29 nm of overlap at each gate edge
     variable oxide_f_per_um2 15.4e-15
@@ -46,6 +40,26 @@ proc ::tolrail::flow::spice_number {word} {
         return [expr {double($value)}]
     }
     return [expr {$value * [dict get $scale [string tolower $suffix]]}]
+}
+
+# Liberty file of each corner, as the flow's configuration gives it to
+# CORNERS (SLOW_LIB_FILES and FAST_LIB_FILES under the platform's lib)
+proc ::tolrail::flow::corner_libraries {config} {
+    set text [read_text $config]
+    set corners {}
+    foreach corner {slow fast} {
+        set name [string toupper $corner]_LIB_FILES
+        set found [regexp -all -inline -line "^\\s*export\\s+$name\\s*=\\s*(.*)\$" $text]
+        if {[llength $found] != 2} {
+            error "flow: $config sets $name [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [string trim [lindex $found 1]]
+        if {![regexp {^\$\(PLATFORM_DIR\)/lib/(\S+\.lib)$} $value -> file]} {
+            error "flow: $name in $config is '$value', not one Liberty file of the platform"
+        }
+        dict set corners $corner $file
+    }
+    return $corners
 }
 
 # ---------------------------------------------------------------------------
@@ -251,7 +265,6 @@ proc ::tolrail::flow::run_sta {folder corner liberty odb spef sdc} {
 proc ::tolrail::flow::main {} {
     variable root
     variable stage
-    variable corners
     global env
 
     cd $root
@@ -311,6 +324,7 @@ proc ::tolrail::flow::main {} {
         set platform /opt/orfs/flow/platforms/ihp-sg13g2/lib
     }
     set sdc [file join $root flow tolrail_logic.sdc]
+    set corners [corner_libraries [file join $root flow config.mk]]
     set figures {}
     set unrouted {}
     dict for {corner file} $corners {
