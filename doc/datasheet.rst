@@ -283,9 +283,9 @@ ratios are read from the divider taps, the offsets from VREF sweeps at two
 rates with VDD held at each threshold, extrapolated to rate zero, the
 detection delay from the 1.15 to 1.00 V step, the wake-up time from PD
 falling, and VddWork from the bias reaching 90 percent of its value on a
-supply ramp. The model then runs the trip bench's ramp in Icarus, and its
-falling trip is compared with that of the trip bench on the extracted core
-at the same corner. The table gives the model bench's figures of the CI
+supply ramp. The model then replays in Icarus the VDD of the trip bench's
+run on the extracted core at the same corner, and its falling trip is
+compared with that run's. The table gives the model bench's figures of the CI
 run of section 3.
 
 .. list-table::
@@ -447,7 +447,8 @@ The other limits of the present design are listed below.
 * The clock tree of the logic lies ahead of its clock gate, so CLK keeps
   part of the logic switching once PGOOD is high. The enabled current at
   typical is 3.19 uA with the routed netlist, against 2.71 uA with the
-  netlist that synthesis alone gave.
+  netlist that synthesis alone gave (CI run of e2735e6). The tree is the
+  likely cause of the difference, which was not separated by simulation.
 * VDD is monitored only while it supplies the macro. Below about 0.55 V at
   typical and 0.82 V at slow the bias no longer holds (VddWork), and
   PGOOD is then held low by its passive pull-down and the collapse
@@ -458,7 +459,7 @@ The other limits of the present design are listed below.
   supply current.
 * ngspice's devices are silent in transient. The chatter bench injects a
   tap noise whose level is an estimate from .noise.
-* The crossing corners outside sign-off (the crossings table of the
-  project) leave the gain from the tap to OUT2 at 377 at ss and 105 C and
+* The crossing corners outside sign-off (the project's crossings table,
+  run on commit b986d30) leave the gain from the tap to OUT2 at 377 at ss and 105 C and
   at 1219 at ff and -40 C, outside the design's 500 to 1000, while the
   chatter bench still counts one edge at both.

@@ -695,3 +695,16 @@ power-down, unchanged. The routed netlist holds 11 sg13g2_buf_4 of the
 clock tree and hold repair and 3 port buffers. The tree ahead of the clock
 gate keeps toggling at 2 MHz once DONE is set, which is the likely share;
 this was not separated by simulation.
+
+9.3 Run time of the chain with the routed netlist
+-------------------------------------------------
+
+With the flow's routed netlist of the logic (30 cells, 11 of them
+sg13g2_buf_4) the chain bench took about 21 minutes a corner in the
+clean-clone CI runs of 6b09c9b and ff20e85, against about 10 minutes with
+the Yosys netlist, and the whole CI run 32 minutes against its aim of 30.
+Listing the benches with the transistor logic first in the configuration
+did not change the order in which signoff started them: the 300 trip
+samples still ran first, and the chain started about eight minutes in.
+The run time stays as it is.
+
