@@ -156,7 +156,9 @@ core. Every row's figure equals that of the run of 6b09c9b in section
 2, and the same six trip samples gave no figure. The chain bench, with the flow's
 routed netlist of the logic, took about 21 minutes a corner and sets the
 run's length, since signoff starts it after the 300 trip samples, about
-eight minutes in, although the configuration lists it first. The chain,
+eight minutes in, although the configuration lists it first. The run on
+a clean clone of 6462be0, after the model bench began replaying the trip
+bench's VDD, took 1940 s with the same figures. The chain,
 wake, supply, delay and ramp benches use the KLU solver.
 
 ## 6. Files
